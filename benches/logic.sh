@@ -6,7 +6,7 @@
 # figure (a check that cannot run fails); exits 0 otherwise: the figure carries the result.
 set -u
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
-out="$root/build/logic"
+out="${SIGNOFF_DIR:-$root/build/logic}"
 
 for tool in iverilog vvp; do
   if ! command -v "$tool" >/dev/null 2>&1; then

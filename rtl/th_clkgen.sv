@@ -18,11 +18,13 @@
 // rst = 1, from any tick of the frame. rst_n's release is synchronised by two flip-flops:
 // rst falls at the 3rd clk rising edge after rst_n rises; that edge starts tick 0 (all
 // phases low), and the next edge starts tick 1, where p1 and p1e rise: the first phase
-// after release is always p1 (track), followed by a full frame.
+// after release is always p1 (track), followed by a full frame. In event simulation a
+// rst_n that is low from time zero shows no falling edge: the reset state then appears at
+// the first clk rising edge (the synchroniser is cleared synchronously by the low rst_n).
 //
-// d_cosim (ngspice, simulation="ivlng"): ports are taken in declaration order, one input
-// vector {clk, rst_n} order as declared and one output vector p1, p1e, p2, rst
-// (benches/clkgen_cosim.inc holds the instance and the bridges).
+// d_cosim (ngspice, simulation="ivlng"): Icarus takes the ports in declaration order, so the
+// instance has one input vector [clk rst_n] and one output vector [p1 p1e p2 rst];
+// benches/clkgen_cosim.inc holds the instance and its bridges.
 module th_clkgen (
     input  logic clk,
     input  logic rst_n,

@@ -85,79 +85,80 @@ module tb_th_clkgen;
     for (i = from; i < to && first < 0; i++)
       if (b(i, 3) || b(i, 2) || b(i, 1)) first = i;
     check(first >= 0, {tag, ": no phase edge after release"});
-    if (first < 0) return;
-    check(b(first, 3) && b(first, 2) && !b(first, 1),
-          {tag, ": first phase after release is not p1 and p1e rising together"});
-    check(!b(first, 0), {tag, ": rst still high at the first p1"});
-    for (i = from; i < first; i++)
-      check(!b(i, 1), {tag, ": p2 high before the first p1"});
-    // whole frames: f = index of tick 1 (p1 rise); frame spans f .. f+31, next tick 1 at f+32
-    nf = 0;
-    for (f = first; f + 32 < to; f += 32) begin
-      // per-tick expected levels; tick t of this frame is sample f + t - 1
-      for (k = 0; k < 32; k++) begin : ticks
-        int t;
-        bit e1, e1e, e2;
-        t   = (k + 1) % 32;  // k = 0 -> tick 1 ... k = 31 -> tick 0 of next frame
-        e1  = (t >= 1 && t <= 16);
-        e1e = (t >= 1 && t <= 15);
-        e2  = (t >= 18);
-        if (b(f + k, 3) !== e1)
-          check(0, $sformatf("%s: frame %0d tick %0d p1 %b, table %b", tag, nf, t, b(f + k, 3), e1));
-        if (b(f + k, 2) !== e1e)
-          check(0, $sformatf("%s: frame %0d tick %0d p1e %b, table %b", tag, nf, t, b(f + k, 2), e1e));
-        if (b(f + k, 1) !== e2)
-          check(0, $sformatf("%s: frame %0d tick %0d p2 %b, table %b", tag, nf, t, b(f + k, 1), e2));
-        if (b(f + k, 0) !== 1'b0)
-          check(0, $sformatf("%s: frame %0d tick %0d rst high", tag, nf, t));
-      end
-      // edge positions found from the samples themselves (independent of the table above)
-      begin : edges
-        int r1, f1, r1e, f1e, r2, f2, c1r, c1f, c1er, c1ef, c2r, c2f, rn;
-        r1 = -1; f1 = -1; r1e = -1; f1e = -1; r2 = -1; f2 = -1; rn = -1;
-        c1r = 0; c1f = 0; c1er = 0; c1ef = 0; c2r = 0; c2f = 0;
-        // edges between samples i-1 and i for i in f .. f+31, tick of edge i is (i-f+1)%32
-        for (i = f; i < f + 32; i++) begin
-          if (!b(i-1, 3) &&  b(i, 3)) begin c1r++;  r1  = i - f + 1; end
-          if ( b(i-1, 3) && !b(i, 3)) begin c1f++;  f1  = i - f + 1; end
-          if (!b(i-1, 2) &&  b(i, 2)) begin c1er++; r1e = i - f + 1; end
-          if ( b(i-1, 2) && !b(i, 2)) begin c1ef++; f1e = i - f + 1; end
-          if (!b(i-1, 1) &&  b(i, 1)) begin c2r++;  r2  = i - f + 1; end
-          if ( b(i-1, 1) && !b(i, 1)) begin c2f++;  f2  = i - f + 1; end
+    if (first >= 0) begin
+      check(b(first, 3) && b(first, 2) && !b(first, 1),
+            {tag, ": first phase after release is not p1 and p1e rising together"});
+      check(!b(first, 0), {tag, ": rst still high at the first p1"});
+      for (i = from; i < first; i++)
+        check(!b(i, 1), {tag, ": p2 high before the first p1"});
+      // whole frames: f = index of tick 1 (p1 rise); frame spans f .. f+31, next tick 1 at f+32
+      nf = 0;
+      for (f = first; f + 32 < to; f += 32) begin
+        // per-tick expected levels; tick t of this frame is sample f + t - 1
+        for (k = 0; k < 32; k++) begin : ticks
+          int t;
+          bit e1, e1e, e2;
+          t   = (k + 1) % 32;  // k = 0 -> tick 1 ... k = 31 -> tick 0 of next frame
+          e1  = (t >= 1 && t <= 16);
+          e1e = (t >= 1 && t <= 15);
+          e2  = (t >= 18);
+          if (b(f + k, 3) !== e1)
+            check(0, $sformatf("%s: frame %0d tick %0d p1 %b, table %b", tag, nf, t, b(f + k, 3), e1));
+          if (b(f + k, 2) !== e1e)
+            check(0, $sformatf("%s: frame %0d tick %0d p1e %b, table %b", tag, nf, t, b(f + k, 2), e1e));
+          if (b(f + k, 1) !== e2)
+            check(0, $sformatf("%s: frame %0d tick %0d p2 %b, table %b", tag, nf, t, b(f + k, 1), e2));
+          if (b(f + k, 0) !== 1'b0)
+            check(0, $sformatf("%s: frame %0d tick %0d rst high", tag, nf, t));
         end
-        if (!b(f + 31, 3) && b(f + 32, 3)) rn = 33;  // next p1 rise at tick 1 of the next frame
-        check(c1r == 1 && c1f == 1 && c1er == 1 && c1ef == 1 && c2r == 1 && c2f == 1,
-              $sformatf("%s: frame %0d edge counts p1 %0d/%0d p1e %0d/%0d p2 %0d/%0d",
-                        tag, nf, c1r, c1f, c1er, c1ef, c2r, c2f));
-        // p2 falls at tick 0 of this frame (edge f-1 -> the sample before f) except the first
-        // frame after release, where p2 was never high
-        if (f == first)
-          check(!b(f - 1, 1), $sformatf("%s: p2 high before the first frame", tag));
-        else
-          check(b(f - 2, 1) && !b(f - 1, 1), $sformatf("%s: frame %0d p2 does not fall at tick 0", tag, nf));
-        check(r1 == 1 && r1e == 1, $sformatf("%s: frame %0d p1/p1e rise at tick %0d/%0d, not 1", tag, nf, r1, r1e));
-        check(f1e == 16, $sformatf("%s: frame %0d p1e falls at tick %0d, not 16", tag, nf, f1e));
-        check(f1 == 17,  $sformatf("%s: frame %0d p1 falls at tick %0d, not 17", tag, nf, f1));
-        check(f1 - f1e == 1, $sformatf("%s: frame %0d p1e falls %0d ticks before p1, not 1", tag, nf, f1 - f1e));
-        check(r2 == 18,  $sformatf("%s: frame %0d p2 rises at tick %0d, not 18", tag, nf, r2));
-        // hold: p2 high from tick 18 to the fall at tick 0 (= 32) of the next frame
-        check(b(f + 31 - 1, 1) && !b(f + 31, 1),
-              $sformatf("%s: frame %0d p2 does not fall at the next tick 0", tag, nf));
-        begin : hold
-          int h;
-          h = 0;
-          for (i = f; i < f + 32; i++) if (b(i, 1)) h++;
-          check(h == 14, $sformatf("%s: frame %0d hold %0d ticks, not 14", tag, nf, h));
+        // edge positions found from the samples themselves (independent of the table above)
+        begin : edges
+          int r1, f1, r1e, f1e, r2, f2, c1r, c1f, c1er, c1ef, c2r, c2f, rn;
+          r1 = -1; f1 = -1; r1e = -1; f1e = -1; r2 = -1; f2 = -1; rn = -1;
+          c1r = 0; c1f = 0; c1er = 0; c1ef = 0; c2r = 0; c2f = 0;
+          // edges between samples i-1 and i for i in f .. f+31, tick of edge i is (i-f+1)%32
+          for (i = f; i < f + 32; i++) begin
+            if (!b(i-1, 3) &&  b(i, 3)) begin c1r++;  r1  = i - f + 1; end
+            if ( b(i-1, 3) && !b(i, 3)) begin c1f++;  f1  = i - f + 1; end
+            if (!b(i-1, 2) &&  b(i, 2)) begin c1er++; r1e = i - f + 1; end
+            if ( b(i-1, 2) && !b(i, 2)) begin c1ef++; f1e = i - f + 1; end
+            if (!b(i-1, 1) &&  b(i, 1)) begin c2r++;  r2  = i - f + 1; end
+            if ( b(i-1, 1) && !b(i, 1)) begin c2f++;  f2  = i - f + 1; end
+          end
+          if (!b(f + 31, 3) && b(f + 32, 3)) rn = 33;  // next p1 rise at tick 1 of the next frame
+          check(c1r == 1 && c1f == 1 && c1er == 1 && c1ef == 1 && c2r == 1 && c2f == 1,
+                $sformatf("%s: frame %0d edge counts p1 %0d/%0d p1e %0d/%0d p2 %0d/%0d",
+                          tag, nf, c1r, c1f, c1er, c1ef, c2r, c2f));
+          // p2 falls at tick 0 of this frame (edge f-1 -> the sample before f) except the first
+          // frame after release, where p2 was never high
+          if (f == first)
+            check(!b(f - 1, 1), $sformatf("%s: p2 high before the first frame", tag));
+          else
+            check(b(f - 2, 1) && !b(f - 1, 1), $sformatf("%s: frame %0d p2 does not fall at tick 0", tag, nf));
+          check(r1 == 1 && r1e == 1, $sformatf("%s: frame %0d p1/p1e rise at tick %0d/%0d, not 1", tag, nf, r1, r1e));
+          check(f1e == 16, $sformatf("%s: frame %0d p1e falls at tick %0d, not 16", tag, nf, f1e));
+          check(f1 == 17,  $sformatf("%s: frame %0d p1 falls at tick %0d, not 17", tag, nf, f1));
+          check(f1 - f1e == 1, $sformatf("%s: frame %0d p1e falls %0d ticks before p1, not 1", tag, nf, f1 - f1e));
+          check(r2 == 18,  $sformatf("%s: frame %0d p2 rises at tick %0d, not 18", tag, nf, r2));
+          // hold: p2 high from tick 18 to the fall at tick 0 (= 32) of the next frame
+          check(b(f + 31 - 1, 1) && !b(f + 31, 1),
+                $sformatf("%s: frame %0d p2 does not fall at the next tick 0", tag, nf));
+          begin : hold
+            int h;
+            h = 0;
+            for (i = f; i < f + 32; i++) if (b(i, 1)) h++;
+            check(h == 14, $sformatf("%s: frame %0d hold %0d ticks, not 14", tag, nf, h));
+          end
+          check(rn == 33, $sformatf("%s: frame %0d is not 32 ticks long", tag, nf));
+          // order inside the frame: p2 fall (tick 0) < p1 rise = p1e rise (1) < p1e fall < p1 fall < p2 rise
+          check(r1 == r1e && r1e < f1e && f1e < f1 && f1 < r2,
+                $sformatf("%s: frame %0d edge order wrong", tag, nf));
         end
-        check(rn == 33, $sformatf("%s: frame %0d is not 32 ticks long", tag, nf));
-        // order inside the frame: p2 fall (tick 0) < p1 rise = p1e rise (1) < p1e fall < p1 fall < p2 rise
-        check(r1 == r1e && r1e < f1e && f1e < f1 && f1 < r2,
-              $sformatf("%s: frame %0d edge order wrong", tag, nf));
+        nf++;
       end
-      nf++;
+      check(nf >= min_frames, $sformatf("%s: only %0d whole frames checked", tag, nf));
+      nframes_checked += nf;
     end
-    check(nf >= min_frames, $sformatf("%s: only %0d whole frames checked", tag, nf));
-    nframes_checked += nf;
   endtask
 
   // ---- asynchronous assertion: reset state right after rst_n falls -------------------------

@@ -1,0 +1,52 @@
+* hold_dc.inc: th_core's switch network in the hold state as a DC circuit, for the .op, .ac
+* and .noise benches (loop, noise). Bench-only.
+* In the hold (p2 high; p1, p1e, rst low) the switches that are off are the real sw_boot cells
+* with on = 0, and cmfb_sc is the real cell with its phases static (its Cs on vcm and vbref,
+* Cc across outputs and vcmfb). The two flip switches are on: in a transient their gates sit
+* at v(in) + k VDD from the boot capacitor's charge, which has no DC value (a capacitor alone
+* holds that node). Here each is the sw_boot main device (nfet_01v8 w = 3, l = 0.15) with its
+* gate held at v(in) + 0.9 VDD by an ideal source: the stand-in for the charged boot
+* capacitor (boosted Vgs 1.58-1.65 V at tt and ss_cold, benches/switches.sp). Sizes follow
+* th_sw in ip/th_core.sp: change both together.
+* The OTA inputs get their DC path in the deck (1 GH to vcmi, design review O2).
+.subckt th_hold_dc vdd vss inp inn outp outn xin_p xin_n vcmi vcm vbref vcmfb
+xs_p vdd vss inp bpl_p vss sw_boot w=8 cb=250f
+xs_n vdd vss inn bpl_n vss sw_boot w=8 cb=250f
+xcs_p xin_n bpl_p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcs_n xin_p bpl_n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xmf_p outp gf_p bpl_p vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmf_n outn gf_n bpl_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+bgf_p gf_p vss v = v(bpl_p, vss) + 0.9 * v(vdd, vss)
+bgf_n gf_n vss v = v(bpl_n, vss) + 0.9 * v(vdd, vss)
+xt_p vdd vss vcmi xin_p vss sw_boot w=1.5 cb=100f
+xt_n vdd vss vcmi xin_n vss sw_boot w=1.5 cb=100f
+xr_o vdd vss outp outn vss sw_boot w=1.5 cb=100f
+xrin_pn xin_p vss vcmi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrin_pp xin_p vdd vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrin_nn xin_n vss vcmi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrin_np xin_n vdd vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* cmfb_sc in the hold: p1 = 0, p1b = 1, p2 = 1, p2b = 0, rst = 0
+xcmfb vdd vss outp outn vcm vbref vcmfb vss vdd vdd vss vss cmfb_sc
+.ends th_hold_dc
+
+* th_hold_env: everything of th_core in the hold but the OTA, for the DC benches: bias, the
+* hold network, the converter's 1 pF load a side, each OTA input's DC path (1 GH from the
+* output that feeds it through Cs, in series with V(vcmi) - V(vcm): the input CM is vcmi and
+* the DC loop closes as the hold's charge closes it; open at AC: design review O1, O2), and a
+* DC-only CM servo on vcmfb (the SC CMFB's settled charge; open at AC). The OTA connects to
+* xin_p, xin_n (its inputs), outp, outn (its outputs) and the bias pins.
+.subckt th_hold_env vdd vss vcm iref outp outn xin_p xin_n vcmfb vref_n vref_p
++ vb_tail vb_p vb_n vb_pc vb_nc
+vinp inp vss 0.9
+vinn inn vss 0.9
+xbias vdd vss iref vcmi vref_n vref_p vb_tail vb_p vb_n vb_pc vb_nc vb_cmref bias
+xnet vdd vss inp inn outp outn xin_p xin_n vcmi vcm vb_cmref vcmfb th_hold_dc
+cl_p outp vss 1p
+cl_n outn vss 1p
+bdc_n dcn vss v = v(outp, vss) + v(vcmi, vss) - v(vcm, vss)
+bdc_p dcp vss v = v(outn, vss) + v(vcmi, vss) - v(vcm, vss)
+lin_n xin_n dcn 1G
+lin_p xin_p dcp 1G
+bcm cms vss v = v(vb_cmref, vss) + 100 * ((v(outp, vss) + v(outn, vss)) / 2 - v(vcm, vss))
+lcm cms vcmfb 1G
+.ends th_hold_env

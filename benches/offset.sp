@@ -1,0 +1,20 @@
+* offset: input-referred offset before any trim: the held differential output for a zero
+* input (th_core, the settle bench's timing with amp = 0), over the gain of the track-and-hold
+* (Cs/Cs = 1). The sigma over the mismatch samples is the offset row (reported only).
+.include ../ip/th_core.sp
+.param amp=0
+.include settle_src.inc
+xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 rst th_core
+.control
+set num_threads=1
+save v(outp) v(outn) v(vcm) v(p2) v(vdd)
+tran 0.1n 2012.5n 0 0.1n
+let vod = v(outp) - v(outn)
+let voc = (v(outp) + v(outn)) / 2 - v(vcm)
+let vp2 = v(p2)
+let vdd = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata offset.dat vod voc vp2 vdd
+.endc
+.end

@@ -1,0 +1,30 @@
+* steps: 0.01 % settling of 0.05, 0.2, 0.4, 0.6 and 0.8 V differential steps (th_core), with the
+* peak swings of the booster nodes (xn_p, gn_p, xp_p, gp_p) and xn_p's recovery time (design
+* review L1, L3). Each step is one run of the settle bench's timing (benches/settle_src.inc:
+* warm-up with the input sign alternating, then a 500 ns hold), written to steps_<amp>.dat
+* (amp = input a side); the post script (python/settle_post.py steps) prints the figures.
+.include ../ip/th_core.sp
+.param amp=0.4
+.include settle_src.inc
+xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 rst th_core
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(vcm) v(p2) v(vdd) v(xdut.xota.xn_p) v(xdut.gn_p) v(xdut.xota.xp_p) v(xdut.gp_p)
+foreach a 0.025 0.1 0.2 0.3 0.4
+  alterparam amp = $a
+  reset
+  tran 0.1n 2012.5n 0 0.1n
+  let vod = v(outp) - v(outn)
+  let voc = (v(outp) + v(outn)) / 2 - v(vcm)
+  let vp2 = v(p2)
+  let vdd = v(vdd)
+  let vxn = v(xdut.xota.xn_p)
+  let vgn = v(xdut.gn_p)
+  let vxp = v(xdut.xota.xp_p)
+  let vgp = v(xdut.gp_p)
+  wrdata steps_{$a}.dat vod voc vp2 vdd vxn vgn vxp vgp
+end
+.endc
+.end

@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Post script of the settle, settle_cu0 and steps benches: the 0.01 % hold-mode settling time.
+
+Reads <bench>.dat, written by the deck in its run folder ($SIGNOFF_DIR, else the current
+folder) with wrdata: time, vod = v(outp) - v(outn), voc = (v(outp) + v(outn))/2 - v(vcm),
+vp2 = p2 at th_core's pin, vdd. Every hold is found from p2's 50 % crossings. Each measured
+hold (the last one for settle; every hold of the step sweep for steps) gives
+
+    final     = mean of vod over the hold's last 50 ns
+    settle_ns = last exit of vod from final +/- 80 uV (0.01 % of 0.8 V) after p2's 50 % point
+
+and a figure is printed only where the warm-up has settled (design review L2): the output CM
+within 1 mV of VCM at the end of the hold before the measured one, and the held value of the
+last two warm-up cycles of each sign moved less than 10 uV from the cycle before. Otherwise the
+reason is printed and no figure. Exits non-zero on a missing or unreadable record.
+
+The offset bench (zero input) prints offset_mv, the held value of the measured hold over the
+track-and-hold's gain of 1 (Cs/Cs). The steps bench writes one record a step, steps_<V>.dat
+(V = the input amplitude a side), and also gets the peak swings of xn_p and gn_p (and xp_p,
+gp_p) from their final values during the measured hold, and the time after p2's 50 % point
+at which xn_p last leaves +/- 1 mV of its final value (the booster's recovery, L3).
+
+Usage: settle_post.py settle | settle_cu0 | offset | steps
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from settling import SettlingError, crossing_time, settle_time  # noqa: E402
+
+BAND = 80e-6          # 0.01 % of the 0.8 V step
+FINAL_WINDOW = 50e-9
+CM_LIMIT = 1e-3
+DRIFT_LIMIT = 10e-6
+
+
+def load(path):
+    if not os.path.isfile(path):
+        raise SettlingError(f"record {path} not found (did the transient run?)")
+    with open(path) as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[0] < 100:
+        raise SettlingError(f"record {path} is too short")
+    cols = {}
+    for i, n in enumerate(names):
+        key = n.lower()
+        for want in ("time", "vod", "voc", "vp2", "vdd", "vxn", "vgn", "vxp", "vgp"):
+            if key == want or key.startswith(want + "(") or key.endswith(want):
+                cols.setdefault(want, data[:, i])
+    missing = [w for w in ("time", "vod", "voc", "vp2", "vdd") if w not in cols]
+    if missing:
+        raise SettlingError(f"record {path} lacks the columns {missing} (has {names})")
+    t = cols["time"]
+    keep = np.concatenate(([True], np.diff(t) > 0))    # wrdata can repeat a time point
+    return {k: v[keep] for k, v in cols.items()}
+
+
+def holds(rec):
+    """(start, end) of every hold: p2's rising and falling 50 % crossings."""
+    t, p2 = rec["time"], rec["vp2"]
+    half = 0.5 * float(np.median(rec["vdd"]))
+    above = p2 > half
+    edges = np.nonzero(np.diff(above.astype(int)))[0]
+    out, start = [], None
+    for k in edges:
+        rising = not above[k]
+        tc = t[k] + (half - p2[k]) / (p2[k + 1] - p2[k]) * (t[k + 1] - t[k])
+        if rising:
+            start = tc
+        elif start is not None:
+            out.append((start, tc))
+            start = None
+    if start is not None:
+        out.append((start, t[-1]))     # the last hold runs to the end of the record
+    return out
+
+
+def value_at(rec, tq, key="vod"):
+    return float(np.interp(tq, rec["time"], rec[key]))
+
+
+def warmup_ok(rec, hl, k):
+    """L2 checks before hold k: CM error and the drift of the held values."""
+    if k < 4:
+        return f"only {k} warm-up holds before the measured one (need 4)"
+    ends = [value_at(rec, e - 0.2e-9) for (_, e) in hl[:k]]
+    cm = value_at(rec, hl[k - 1][1] - 0.2e-9, "voc")
+    if abs(cm) > CM_LIMIT:
+        return f"output CM {cm * 1e3:.3f} mV off VCM before the measured hold (limit 1 mV)"
+    drift = max(abs(ends[-1] - ends[-3]), abs(ends[-2] - ends[-4]))
+    if drift > DRIFT_LIMIT:
+        return f"held value still moving: {drift * 1e6:.1f} uV over the last two cycles (limit 10 uV)"
+    return None, cm, drift
+
+
+def measure(rec, start, end):
+    t, vod = rec["time"], rec["vod"]
+    sel = (t >= start - 1e-9) & (t <= end)
+    ts, final = settle_time(t[sel], vod[sel], start, BAND, final_window=FINAL_WINDOW)
+    return ts, final
+
+
+STEP_AMPS = ["0.025", "0.1", "0.2", "0.3", "0.4"]
+RECOVERY_BAND = 1e-3
+
+
+def step_figures(path, amp):
+    """Figures of one step of the steps bench (amp = input amplitude a side, in V)."""
+    rec = load(path)
+    hl = holds(rec)
+    if not hl:
+        raise SettlingError(f"no hold phase (p2) found in {path}")
+    k = len(hl) - 1
+    step_mv = int(round(2 * float(amp) * 1000))
+    chk = warmup_ok(rec, hl, k)
+    if isinstance(chk, str):
+        print(f"no figure for the {step_mv} mV step: {chk}")
+        return
+    ts, final = measure(rec, *hl[k])
+    print(f"step {step_mv} mV: final {final:.6f} V")
+    print(f"settle_ns_{step_mv:03d}mv = {ts * 1e9:.3f}")
+    start, end = hl[k]
+    t = rec["time"]
+    sel = (t >= start) & (t <= end)
+    for node in ("xn", "gn", "xp", "gp"):
+        key = "v" + node
+        if key not in rec:
+            raise SettlingError(f"{path} lacks the column {key}")
+        v = rec[key][sel]
+        fin = final_of(t[sel], v)
+        print(f"peak_{node}_mv_{step_mv:03d}mv = {1e3 * float(np.max(np.abs(v - fin))):.3f}")
+        if node == "xn":
+            rec_t, _ = settle_time(t[sel], v, start, RECOVERY_BAND, final=fin)
+            print(f"rec_xn_ns_{step_mv:03d}mv = {rec_t * 1e9:.3f}")
+
+
+def final_of(t, v):
+    sel = t >= t[-1] - FINAL_WINDOW
+    return float(np.mean(v[sel]))
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("settle", "settle_cu0", "offset", "steps"):
+        print("usage: settle_post.py settle | settle_cu0 | offset | steps", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        if bench == "steps":
+            for amp in STEP_AMPS:
+                step_figures(os.path.join(folder, f"steps_{amp}.dat"), amp)
+            return 0
+        rec = load(os.path.join(folder, bench + ".dat"))
+        hl = holds(rec)
+        if not hl:
+            raise SettlingError("no hold phase (p2) found in the record")
+        k = len(hl) - 1
+        chk = warmup_ok(rec, hl, k)
+        if isinstance(chk, str):
+            print(f"no figure: {chk}")
+            return 0
+        _, cm, drift = chk
+        print(f"warm-up: {k} holds, CM error {cm * 1e3:.4f} mV, drift {drift * 1e6:.2f} uV")
+        if bench == "offset":
+            held = value_at(rec, hl[k][1] - 0.2e-9)
+            print(f"offset_mv = {held * 1e3:.4f}")
+            return 0
+        ts, final = measure(rec, *hl[k])
+        print(f"final_v = {final:.6f}")
+        print(f"settle_ns = {ts * 1e9:.3f}")
+    except SettlingError as e:
+        print(f"settle_post: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

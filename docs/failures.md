@@ -1,0 +1,78 @@
+# Design failures
+
+Each failure met while building the track-and-hold: symptom, cause, fix, and the run that
+showed it. Scratch runs lie in `build/work/<worker>/` (not committed); sign-off runs are
+`signoff sim signoff/th.toml BENCH --corner C --samples 0`.
+
+## ota_core and bias
+
+1. **boost_p held xp at 1.0 V instead of 1.55 V, its output at 0.25 V.** Cause: NMOS sinks drawn
+   as nf fingers of 2.2 um carried 2-6 % more than their single-finger replica (the kit's
+   narrow-width terms use the total width; one nf = 2 device at 4.4 um fell into another bin and
+   stopped with "Dsub negative"), so the CM control ran out of range. Fix: every mirrored NMOS
+   is m copies of its replica width (nf = 1); PMOS fingers matched and stay. Run: first ac run
+   at tt (scratch `w_ac_tt27`).
+2. **The booster CM loops left xn 80 mV above vref_n.** Cause: the vref-side CM device was in
+   triode (its diode sat too high) and the sense devices gained current through DIBL at
+   L = 0.35. Fix: low-Vt diodes, CM devices at L = 0.5, a matching diode under the sense side:
+   xn within 11 mV of vref_n, xp within 2 mV of vref_p at tt. Run: ac at tt.
+3. **PMOS cascode margin at ss_hot with the outputs at +/-0.3 V was 25 mV.** Fix: the vref_p
+   drop from 0.25 to 0.22 V (the triode PMOS in bias widened from 2 to 2.6 um): margins now
+   >= 58 mV. Run: ac at ss_hot.
+4. **boost_p's loop PM was 54 deg at tt (23 deg without C_U).** Cause: the fold node is its most
+   sensitive pole (+50 fF costs 4 deg), then xp. Fix (partial): 50 uA cascode branches with
+   L = 0.35 cascodes, the main PMOS cascode at L = 0.35, n about 2: 65 deg, still under the
+   70 deg row (pending). Cost: gain at tt from 118 to 110 dB. Run: boost at tt.
+
+## sw_boot and cmfb_sc
+
+5. **Turn-off overstress of sw_boot: mn_goff1 Vds 2.41 V at v(in) = 1.4 V.** Cause: the gate was
+   discharged to ground through a device whose gate sits at VDD. Fix: the gate discharges into
+   the boot capacitor's bottom plate through mn_gd, gated from the boosted domain; the old path
+   is a late off-state clamp. Run: scratch `c1`, `c2` (tt).
+6. **sw_boot would not open for high inputs (8.4 ns at tt, never at ss_cold, v(in) = 1.4 V).**
+   Cause: the discharge still went through the VDD-gated device, cut off for a high input.
+   Fix: mn_gd gated by the boosted latch node. Run: scratch `c1`-`c4`.
+7. **Boot charge lost, slow turn-off (Vgs 1.20-1.30 V in the second cycle, 12.6 ns).** Cause: a
+   9 fF coupling kick too small: the pass PMOS stayed on while the gate discharged. Fix: a
+   larger coupling MIM and a stronger driver for it. Run: scratch `c4`.
+8. **The boosted-domain latch would not flip at ss_cold (turn-off about 2 ns, input crowbar).**
+   Cause: the holder device beat the kick, whose edge was slow. Fix: onb inverter >= 2/4 um,
+   coupling MIM 6 x 6 um, holder 0.42/0.15, mn_gd twice as wide. Run: scratch `k_t_ss04`.
+9. **A VDD-gated device on the latch node saw 2.9 V gate-drain.** Fix: removed; the latch is
+   toggled only through the coupling capacitor. Run: scratch `c1`.
+10. **cmfb_sc stand-in transient stopped with "Timestep too small".** Fix in the scratch bench
+    only: method = gear, 0.2 ns edges. Run: scratch `cm_tt`.
+11. **cmfb_sc left a 5 mV CM offset (1/2 um gates, Cs 37 fF), then 1.6-1.8 mV.** Cause: charge
+    left on Cs by its gates each cycle. Fix: PMOS widened to cancel the NMOS charge. Run:
+    scratch `cm_vA`-`cm_vD` on a stand-in amplifier.
+
+## th_core, phase generator and benches
+
+12. **The loop bench's operating point fell back to a transient op** (gmin and source stepping
+    failed; "Transient op finished"), and its checks printed the input CM 17.8 mV off vcmi and the
+    output CM 39.5 mV off VCM, so no pm_deg was printed. Cause: the OTA inputs had 1 GH paths to
+    vcmi only, so the 110 dB OTA ran open-loop at DC; the 1 GH inductors kept the transient op
+    from settling. Fix: each input's DC path is 1 GH from the output that feeds it through Cs,
+    in series with V(vcmi) - V(vcm) (the ac bench's path of design review O1), and nodesets of
+    the outputs at VCM: the op converges by gmin stepping, CM errors 0.01 mV. Run: `loop` at tt.
+13. **The noise bench aborted ("ac input not found").** Cause: its input source had no AC value.
+    Fix: `dc 0 ac 1`. Run: `noise` at tt.
+14. **settle_cu0 stopped with "unknown subckt ota_main".** Cause: signoff puts a cell's netlist in
+    only when the deck instances it, and the C_U = 0 variant instances ota_main, not ota_core.
+    Fix: the variant's include reads ota_main, boost_n and boost_p itself. Run: `settle_cu0` at tt.
+15. **The steps bench wrote one file, `steps_`, for all five steps.** Cause: ngspice reads
+    `steps_$a.dat` as the variable `a.dat`. Fix: `steps_{$a}.dat`. Run: `steps` at tt.
+16. **The settle bench printed no figure: output CM -1.34 mV off VCM (limit 1 mV), drifting.**
+    Cause: cmfb_sc converges at Cc/(Cc + Cs) = 0.8 a cycle to a steady CM of -4.5 mV at tt,
+    set by the charge its switches leave on Cs and on vcmfb (the bias reference vb_cmref sits
+    within 0.5 mV of the tail's need). See the CMFB entry below for the fix. Run: `settle` at tt.
+17. **The phase generator's bench did not compile under Icarus 12** ("Cannot return from tasks").
+    Fix: the task body is wrapped in an if. Run: `PATH=/usr/bin:/bin bash benches/logic.sh`.
+18. **A missing th_clkgen.vvp fails silently in d_cosim**: ivlng prints "Unable to open input
+    file", the transient runs with every phase at 0 and ngspice exits 0. Fix: the sfdr deck
+    measures rst's fall and prints it as a figure, so a failed compile fails a measure and voids
+    the run. Run: scratch `proof.sp` (build/work/C).
+19. **"Timestep too small" at 481 ns with a 10 ps step**, with a PWL clock and a static sky130
+    buffer, with or without d_cosim. Fix: a maximum step not commensurate with the clock edges
+    (the sfdr deck uses 0.097 ns). Run: scratch `tr_e.sp` (build/work/C).
