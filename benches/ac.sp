@@ -56,6 +56,45 @@ repeat 3
   let s_5n = abs(@m.xo.xmain.xm5n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xo.xmain.xm5n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let s_7p = abs(@m.xo.xmain.xm7p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xmain.xm7p.msky130_fd_pr__pfet_01v8[vdsat])
   let s_7n = abs(@m.xo.xmain.xm7n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xmain.xm7n.msky130_fd_pr__pfet_01v8[vdsat])
+* the boosters' devices too (design review O2: no figure from a dead operating point)
+* boost_n: tail, cascode of tail, input, fold sink, NMOS cascode, PMOS cascode, PMOS load
+  let bn = abs(@m.xo.xbn.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xbn.xmt.msky130_fd_pr__pfet_01v8[vdsat])
+  let sv = abs(@m.xo.xbn.xmtc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xbn.xmtc.msky130_fd_pr__pfet_01v8[vdsat])
+  let bn = min(bn, sv)
+  let sv = abs(@m.xo.xbn.xmip.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xo.xbn.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let bn = min(bn, sv)
+  let sv = @m.xo.xbn.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xbn.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
+  let bn = min(bn, sv)
+  let sv = @m.xo.xbn.xmncp.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xbn.xmncp.msky130_fd_pr__nfet_01v8[vdsat]
+  let bn = min(bn, sv)
+  let sv = abs(@m.xo.xbn.xmpcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xbn.xmpcp.msky130_fd_pr__pfet_01v8[vdsat])
+  let bn = min(bn, sv)
+  let sv = abs(@m.xo.xbn.xmplp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xbn.xmplp.msky130_fd_pr__pfet_01v8[vdsat])
+  let bn = min(bn, sv)
+  echo "  boost_n: least Vds - Vdsat $&bn V"
+* boost_p: tail, cascode of tail, input, fold source, PMOS cascode, NMOS cascode, NMOS load
+  let bp = @m.xo.xbp.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xbp.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+  let sv = @m.xo.xbp.xmtc.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xbp.xmtc.msky130_fd_pr__nfet_01v8[vdsat]
+  let bp = min(bp, sv)
+  let sv = @m.xo.xbp.xmip.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xbp.xmip.msky130_fd_pr__nfet_01v8[vdsat]
+  let bp = min(bp, sv)
+  let sv = abs(@m.xo.xbp.xmsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xbp.xmsp.msky130_fd_pr__pfet_01v8[vdsat])
+  let bp = min(bp, sv)
+  let sv = abs(@m.xo.xbp.xmpcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xbp.xmpcp.msky130_fd_pr__pfet_01v8[vdsat])
+  let bp = min(bp, sv)
+  let sv = @m.xo.xbp.xmncp.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xbp.xmncp.msky130_fd_pr__nfet_01v8[vdsat]
+  let bp = min(bp, sv)
+  let sv = @m.xo.xbp.xmnlp.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xbp.xmnlp.msky130_fd_pr__nfet_01v8[vdsat]
+  let bp = min(bp, sv)
+  echo "  boost_p: least Vds - Vdsat $&bp V"
+  if bn < 0
+    let ok = 0
+    echo "  a boost_n device is out of saturation in run $run"
+  end
+  if bp < 0
+    let ok = 0
+    echo "  a boost_p device is out of saturation in run $run"
+  end
   let vocm = 0.5 * (v(outp) + v(outn))
   let vod = v(outp) - v(outn)
   let vicm = 0.5 * (v(inp) + v(inn))
@@ -141,7 +180,7 @@ if $failed = 0
   echo "pm_ol_deg = $pmd"
   echo "gain_pm03_db = $&gain_pm03_db"
 else
-  echo "no gain_db: a stacked device is out of saturation or the output CM is off (see above)"
+  echo "no gain_db: a stacked or booster device is out of saturation or the output CM is off (see above)"
 end
 echo "f_zd_fu not printed: the doublet is not extracted robustly from the open-loop response"
 .endc

@@ -3,12 +3,13 @@
 * (Cs/Cs = 1). The sigma over the mismatch samples is the offset row (reported only).
 .include ../ip/th_core.sp
 .param amp=0
+.param nw=6
 .include settle_src.inc
 xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 rst th_core
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(p2) v(vdd)
-tran 0.1n 2012.5n 0 0.1n
+tran 0.1n 2012.5n 0 0.097n
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn)) / 2 - v(vcm)
 let vp2 = v(p2)

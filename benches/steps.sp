@@ -5,6 +5,7 @@
 * (amp = input a side); the post script (python/settle_post.py steps) prints the figures.
 .include ../ip/th_core.sp
 .param amp=0.4
+.param nw=6
 .include settle_src.inc
 xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 rst th_core
 .control
@@ -15,7 +16,7 @@ save v(outp) v(outn) v(vcm) v(p2) v(vdd) v(xdut.xota.xn_p) v(xdut.gn_p) v(xdut.x
 foreach a 0.025 0.1 0.2 0.3 0.4
   alterparam amp = $a
   reset
-  tran 0.1n 2012.5n 0 0.1n
+  tran 0.1n 2012.5n 0 0.097n
   let vod = v(outp) - v(outn)
   let voc = (v(outp) + v(outn)) / 2 - v(vcm)
   let vp2 = v(p2)

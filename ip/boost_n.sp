@@ -12,15 +12,15 @@
 *  the replica; nf fingers of a narrow NMOS read 2-6 % more current than the replica).
 *  C_La (load at out): Cgg of the 36 um NMOS cascode of ota_main, 88 fF at tt, plus about
 *  15 fF of booster drains; g_ma1 = 2 pi (2n+1) f_zd C_La with n = 1, f_zd 180-200 MHz:
-*  0.36 mS (0.357 mS at tt, boost bench); f'_ua = g_ma1 / (2 pi C_La) = 640 MHz.
+*  0.30 mS (boost bench, tt); f'_ua = g_ma1 / (2 pi C_La) = 540 MHz, with f_u 88 MHz.
 .subckt boost_n vdd vss in_p in_n out_p out_n vref vb_p vb_n vb_pc vb_nc
 * tail, 60 uA, cascoded so its current follows the bias replica
 xmt tq vb_p vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=6 ad=7.612 as=7.612 pd=54.53 ps=54.53
 xmtc tn vb_pc tq vdd sky130_fd_pr__pfet_01v8 w=45.6 l=0.5 nf=6 ad=7.714 as=7.714 pd=55.23 ps=55.23
-* input pair, low Vt (xn is only 0.33 V), 30 uA a side, 1 uA/um, L 0.35: gm/ID 13,
-* g_ma1 about 0.38 mS; Cgg about 35 fF adds to the xn node
-xmip fp in_p tn tn sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=2 ad=6.525 as=6.525 pd=45.87 ps=45.87
-xmin fn in_n tn tn sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=2 ad=6.525 as=6.525 pd=45.87 ps=45.87
+* input pair, low Vt (xn is only 0.33 V), 30 uA a side, 1.9 uA/um, L 0.35: gm/ID 10,
+* g_ma1 0.30 mS (f'_ua 540 MHz): loop PM 76.5 deg at tt (73 at 0.38 mS); f_zd 160 MHz, 1.8 f_u
+xmip fp in_p tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.46 ps=24.46
+xmin fn in_n tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.46 ps=24.46
 * fold sinks: fixed 50 uA on vb_n (gm/ID 10, low gm/ID for low noise) + 10 uA from the CM control
 xmsp fp vb_n vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=5 mult=5
 xmsn fn vb_n vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=5 mult=5

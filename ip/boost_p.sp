@@ -11,15 +11,16 @@
 *  PMOS as nf fingers, NMOS as m copies (m with nf = 1 keeps the kit's narrow-width terms of
 *  the replica; nf fingers of a narrow NMOS read 2-6 % more current than the replica).
 *  C_La (load at out): Cgg of the 84 um low-Vt PMOS cascode of ota_main, 78 fF at tt, plus
-*  about 20 fF of booster drains; g_ma1 0.58 mS (boost bench), f'_ua = 1.19 GHz; with
-*  C_U = 0.2 pF (n about 2) the doublet g_ma1 / (2 pi (2 C_U + C_La)) sits near 190 MHz.
+*  about 20 fF of booster drains; g_ma1 0.38 mS (boost bench), f'_ua = 0.77 GHz; with
+*  C_U = 0.3 pF (n about 3) the doublet g_ma1 / (2 pi (2 C_U + C_La)) estimate is 90 MHz, 1.0 f_u.
 .subckt boost_p vdd vss in_p in_n out_p out_n vref vb_p vb_n vb_pc vb_nc
 * tail, 80 uA on vb_n, cascoded on vb_nc so its current follows the bias replica
 xmt tq vb_n vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=8 mult=8
 xmtc tn vb_nc tq vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.5 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18 m=8 mult=8
-* input pair, 40 uA a side, 3.7 uA/um, L 0.5: gm/ID 14, g_ma1 about 0.57 mS; Cgg about 30 fF
-xmip fp in_p tn vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xmin fn in_n tn vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+* input pair, 40 uA a side, 10 uA/um, L 0.5: gm/ID 9.5, g_ma1 0.38 mS (f'_ua 770 MHz): the
+* crossover moves away from the fold pole, loop PM 76.5 deg at tt, 77 at ss 125 C (65 at 0.57 mS)
+xmip fp in_p tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmin fn in_n tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * fold sources: fixed 80 uA on vb_p (gm/ID 12) + 10 uA from the CM control
 xmsp fp vb_p vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8 ad=9.787 as=9.787 pd=70.11 ps=70.11
 xmsn fn vb_p vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8 ad=9.787 as=9.787 pd=70.11 ps=70.11

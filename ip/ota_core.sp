@@ -5,8 +5,9 @@
 *  bn = boost_n outputs, gn = NMOS cascode gates (and C_U); bp = boost_p outputs, gp = PMOS
 *  cascode gates (and C_U). The level above joins bn_p to gn_p etc. by net name; the boost
 *  bench joins them through its probe (design review L4).
-*  C_U = n C_La: boost_n n = 1, 0.10 pF (7 x 7 um); boost_p n = 1.5, 0.2 pF (10 x 10 um), raised
-*  from n = 1 for loop phase margin (58 to 65 deg at tt, boost bench).
+*  C_U = n C_La: boost_n n = 1, 0.10 pF (7 x 7 um); boost_p n = 3, 0.3 pF (12.2 x 12.2 um), raised
+*  from n = 1 for loop phase margin (58, 65 at n = 1.5, 76.5 deg at n = 3 with g_ma1 0.38 mS, tt,
+*  boost bench).
 *  gn_p to xn_n and gn_n to xn_p; gp_p to xp_n and gp_n to xp_p (design review O3).
 .include ota_main.sp
 .include boost_n.sp
@@ -19,5 +20,5 @@ xmain vdd vss inp inn outp outn xn_p xn_n gn_p gn_n xp_p xp_n gp_p gp_n vcmfb vb
 xbn vdd vss xn_p xn_n bn_p bn_n vref_n vb_p vb_n vb_pc vb_nc boost_n
 xbp vdd vss xp_p xp_n bp_p bp_n vref_p vb_p vb_n vb_pc vb_nc boost_p
 xcun gn_p gn_n xn_p xn_n cu_pair w=7 l=7
-xcup gp_p gp_n xp_p xp_n cu_pair w=10 l=10
+xcup gp_p gp_n xp_p xp_n cu_pair w=12.2 l=12.2
 .ends ota_core

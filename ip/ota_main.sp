@@ -37,4 +37,9 @@ xm7n xp_n vb_p vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=8 ad=9.787 as=9.787
 xmtf tail vb_tail vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=8 ad=16.31 as=16.31 pd=115.1 ps=115.1
 * tail, CMFB half on vcmfb (8 copies of the 6.25 um vb_cmref replica): 80 uA, 1.6 uA/um, L 0.25: gm/ID 20, gm 1.6 mS, Cgg about 60 fF
 xmtc tail vcmfb vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.25 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08 m=8 mult=8
+* added load, MIM 0.8 pF a side (20 x 20 um): C_Leff about 2.1 pF in the hold; lowers the hold
+* noise (6.8e-8 to 3.6e-8 V2 at tt 125 C, P_hold of the noise bench) and f_u to 88 MHz (tt),
+* 74 MHz (ss 125 C): beta f_u 66 MHz against the 42 MHz floor
+xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcon outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends ota_main

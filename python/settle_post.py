@@ -124,7 +124,7 @@ def step_figures(path, amp):
     print(f"settle_ns_{step_mv:03d}mv = {ts * 1e9:.3f}")
     start, end = hl[k]
     t = rec["time"]
-    sel = (t >= start) & (t <= end)
+    sel = (t >= start - 1e-9) & (t <= end)
     for node in ("xn", "gn", "xp", "gp"):
         key = "v" + node
         if key not in rec:
@@ -143,8 +143,8 @@ def final_of(t, v):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("settle", "settle_cu0", "offset", "steps"):
-        print("usage: settle_post.py settle | settle_cu0 | offset | steps", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("settle", "settle_cu0", "settle_2n", "offset", "steps"):
+        print("usage: settle_post.py settle | settle_cu0 | settle_2n | offset | steps", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -1,0 +1,24 @@
+* settle_2n: the settle bench with 2N = 12 warm-up frames in place of N = 6 (design review
+* L2): its settle_ns must agree with the settle bench's within 0.5 ns.
+* Warm-up of 12 frames with the input sign alternating, then one hold of 500 ns. The post
+* script (python/settle_post.py settle_2n) finds p2's 50 % point at th_core's pin, takes the
+* final value as the mean of the last 50 ns and prints settle_ns, the last exit from +/- 80 uV,
+* only if the output CM is within 1 mV of VCM and the held value has stopped moving.
+.include ../ip/th_core.sp
+.param amp=0.4
+.param nw=12
+.include settle_src.inc
+xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 rst th_core
+.control
+set num_threads=1
+save v(outp) v(outn) v(vcm) v(p2) v(vdd)
+tran 0.1n 3212.5n 0 0.097n
+let vod = v(outp) - v(outn)
+let voc = (v(outp) + v(outn)) / 2 - v(vcm)
+let vp2 = v(p2)
+let vdd = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata settle_2n.dat vod voc vp2 vdd
+.endc
+.end
