@@ -66,7 +66,12 @@ showed it. Scratch runs lie in `build/work/<worker>/` (not committed); sign-off 
 16. **The settle bench printed no figure: output CM -1.34 mV off VCM (limit 1 mV), drifting.**
     Cause: cmfb_sc converges at Cc/(Cc + Cs) = 0.8 a cycle to a steady CM of -4.5 mV at tt,
     set by the charge its switches leave on Cs and on vcmfb (the bias reference vb_cmref sits
-    within 0.5 mV of the tail's need). See the CMFB entry below for the fix. Run: `settle` at tt.
+    within 0.5 mV of the tail's need). Fix: Cs = Cc = 200 fF (Cs loads the outputs only in
+    track), which halves the error each cycle and divides the gates' charge by four (-1.9 mV),
+    and the vcmfb/vbref-side PMOS narrowed from 2.5 to 1.05 um so its charge cancels the
+    NMOS's at vcmfb = 0.69 V (+0.34 mV at 0.84 um, -0.27 mV at 1.26 um): CM error -0.31 mV
+    before the measured hold, settle_ns printed. Runs: `settle` at tt; scratch
+    `build/work/me/cm` (20-frame warm-up, tt).
 17. **The phase generator's bench did not compile under Icarus 12** ("Cannot return from tasks").
     Fix: the task body is wrapped in an if. Run: `PATH=/usr/bin:/bin bash benches/logic.sh`.
 18. **A missing th_clkgen.vvp fails silently in d_cosim**: ivlng prints "Unable to open input
@@ -76,3 +81,24 @@ showed it. Scratch runs lie in `build/work/<worker>/` (not committed); sign-off 
 19. **"Timestep too small" at 481 ns with a 10 ps step**, with a PWL clock and a static sky130
     buffer, with or without d_cosim. Fix: a maximum step not commensurate with the clock edges
     (the sfdr deck uses 0.097 ns). Run: scratch `tr_e.sp` (build/work/C).
+20. **settle_2n (12 warm-up frames) stopped with "Timestep too small" at 2.9 us** (trouble with
+    the input source's branch), where the same deck with 6 frames ran. Cause: not traced to a
+    circuit event; the 0.1 ns maximum step falls on the phase sources' edges (6.25 ns ticks).
+    Fix: a 0.097 ns maximum step in every settle-family deck (settle 29.185 ns either way).
+    Also: the input sign no longer toggles during the measured hold (it did, through the off
+    sampling switches). Run: `settle_2n` at tt.
+21. **Hold noise 3-4x over its budget (P_hold 6.8e-8 V2 at 125 C, snr 63.5 dB).** Cause: the
+    main pair's kT/C-like term with C_Leff about 1.3 pF (effective gamma about 2.1 at 125 C,
+    flicker from 1 kHz), and the folded-cascode boosters' noise factor (fold sources and loads
+    of larger gm than their inputs) reaching the output through xn, xp and 2 C_U. Fix (partial):
+    0.8 pF MIM from each OTA output to vss (C_Leff about 2.1 pF): P_hold 3.6e-8 V2, snr 65.7 dB,
+    still under 67 dB (pending). Cost: f_u from 140 to 88 MHz, settle at tt from 19.6 to 29.2 ns.
+    Run: `noise` at tt (125 C); per-device breakdown in scratch `build/work/A2/nz.sp`.
+22. **boost_p loop PM 65 deg, under the 70 deg row.** Cause: the loop crossed near the fold-node
+    pole. Fix: boost_p input pair 11 to 4 um (g_ma1 0.57 to 0.38 mS), its C_U 0.2 to 0.3 pF;
+    boost_n input 30 to 16 um: pm_p 76.5, pm_n 76.5 deg at tt. Cost: the boost_p doublet
+    estimate falls to about 1.0 f_u, outside the 1.4-3 f_u window (pending with G(s)). Run:
+    `boost` at tt and ss_hot.
+23. **A 0.8 pF capacitor bridging outp and outn gave a non-monotonic open-loop gain (f_u 37.8 MHz
+    at the outputs' VCM, about 100 MHz parked at +/-0.3 V).** Cause not found; grounded
+    capacitors used instead. Run: `ac` at tt (scratch `v_c5`, build/work/A2).
