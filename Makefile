@@ -5,7 +5,7 @@ CONFIG  := signoff/th.toml
 CORNER  ?= tt
 BENCHES := settle settle_cu0 ac loop boost sfdr noise offset steps switches logic
 
-.PHONY: all test tables signoff lock pending $(BENCHES) clean
+.PHONY: all test tables plots signoff lock pending $(BENCHES) clean
 
 all: test
 
@@ -17,6 +17,11 @@ test:
 tables:
 	$(PY) python/gmid.py
 	$(PY) python/gmid.py --corner tt_27 ss_m40 --device nfet_01v8_lvt pfet_01v8_lvt
+
+# The README's settle plot, from the last sign-off run's record at tt (needs requirements-plot.txt).
+plots:
+	$(PY) python/plot_settle.py build/signoff/th/spec/settle/tt/settle.dat docs/settle_tt.png \
+	  "settle bench at tt (signoff run signoff/th.toml): 0.8 V step, 6 warm-up frames"
 
 # One bench at one corner while designing: make settle CORNER=ss_hot
 $(BENCHES):

@@ -55,6 +55,14 @@ with its reason in `signoff/pending`. The snr row runs at 125 C at every corner.
 | own: settle_2n at tt, ss_cold (<= 80 ns; = settle) | 29.2 | none | | | | pending |
 | own: snr_cu0 at 125 C (reported) | 66.8 | 66.9 | 66.9 | 66.6 | 66.6 | reported |
 
+![settle at tt](docs/settle_tt.png)
+
+The settle bench's record at tt from the same run (drawn by `make plots`, that is
+`python3 python/plot_settle.py build/signoff/th/spec/settle/tt/settle.dat docs/settle_tt.png ...`,
+with matplotlib from `requirements-plot.txt`): the outputs sit shorted at 0 V in each track,
+the sign of the held step alternates through the warm-up, and the measured hold settles to
+0.01 % in 29.2 ns.
+
 Other figures at tt of the same run: f_u 88 MHz (ac), main-loop crossover 86 MHz (loop), booster
 DC gains 57.2 / 53.6 dB and f'_ua 542 / 772 MHz (boost), hold noise 3.6e-8 V2 and sampled kT/C
 1.2e-8 V2 at 125 C (noise).

@@ -71,7 +71,12 @@ showed it. Scratch runs lie in `build/work/<worker>/` (not committed); sign-off 
     and the vcmfb/vbref-side PMOS narrowed from 2.5 to 1.05 um so its charge cancels the
     NMOS's at vcmfb = 0.69 V (+0.34 mV at 0.84 um, -0.27 mV at 1.26 um): CM error -0.31 mV
     before the measured hold, settle_ns printed. Runs: `settle` at tt; scratch
-    `build/work/me/cm` (20-frame warm-up, tt).
+    `build/work/me/cm` (20-frame warm-up, tt). Still open at the corners: the sign-off run
+    gives 1.72 mV at ss_cold and -3.52 mV at ff_hot (the gates' charge balance moves with
+    vcmfb, 0.62-0.76 V), and up to 12 mV under mismatch (the bias mirrors against the loads and
+    tail, 1:1 through the SC CMFB). Cs = 400 fF gave 1.47 and -2.90 mV (`settle --out
+    build/v400_*` at ss_cold, ff_hot) and was not kept: its p2 charge through two gates is too
+    slow at ss_cold.
 17. **The phase generator's bench did not compile under Icarus 12** ("Cannot return from tasks").
     Fix: the task body is wrapped in an if. Run: `PATH=/usr/bin:/bin bash benches/logic.sh`.
 18. **A missing th_clkgen.vvp fails silently in d_cosim**: ivlng prints "Unable to open input
