@@ -7,7 +7,9 @@
 * holds that node). Here each is the sw_boot main device (nfet_01v8 w = 3, l = 0.15) with its
 * gate held at v(in) + 0.9 VDD by an ideal source: the stand-in for the charged boot
 * capacitor (boosted Vgs 1.58-1.65 V at tt and ss_cold, benches/switches.sp). Sizes follow
-* th_sw in ip/th_core.sp: change both together.
+* th_sw and th_flip in ip/th_core.sp (tests/test_netlists.py compares them). A flat copy, not
+* th_sw itself: with th_sw instanced here the noise deck's two-OTA operating point failed to
+* converge at tt (docs/failures.md).
 * The OTA inputs get their DC path in the deck (1 GH to vcmi, design review O2).
 .subckt th_hold_dc vdd vss inp inn outp outn xin_p xin_n vcmi vcm vbref vcmfb
 xs_p vdd vss inp bpl_p vss sw_boot w=8 cb=250f

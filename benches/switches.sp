@@ -33,13 +33,13 @@ xtop vdd 0 in ot on sw_boot w=1.5 cb=100f
 vds_r in mr 10m
 vse_r orr mr 0
 xrst vdd 0 in orr on sw_boot w=1.5 cb=100f
-* CMFB transmission gates: output/vcm side (0.42/1.26), vcmfb/vbref side (0.42/2.5), rst (0.42/0.84)
+* CMFB transmission gates: output/vcm side (0.42/1.26), vcmfb/vbref side (0.42/1.05), rst (0.42/0.84)
 vds_c in mc 10m
 vse_c oc mc 0
 xtg vdd 0 in oc en enb cmfb_sc_tg wn=0.42 wp=1.26
 vds_b in mb 10m
 vse_b ob mb 0
-xtgb vdd 0 in ob en enb cmfb_sc_tg wn=0.42 wp=2.5
+xtgb vdd 0 in ob en enb cmfb_sc_tg wn=0.42 wp=1.05
 vds_x in mx 10m
 vse_x ox mx 0
 xtgx vdd 0 in ox en enb cmfb_sc_tg wn=0.42 wp=0.84

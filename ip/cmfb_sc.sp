@@ -12,7 +12,7 @@
 * Switches: low-Vt transmission gates (cmfb_sc_tg). At 1.7 V, -40 C (ss) a node at 0.9 V
 * leaves |Vgs| = 0.8 V on each side: both lvt devices conduct. benches/switches.sp gives
 * Ron <= 15.6 kohm (output side), 11.7 kohm (vbref side), 21 kohm (rst) over 0.4-1.4 V
-* at ss_cold (vbref side at wp 2.5 um; more at the 1.05 um used now); p1 and p2 settle through
+* at ss_cold (vbref side at wp 2.5 um; 8.4 kohm at tt with the 1.05 um used now); p1 and p2 settle through
 * (R_a + R_b) Cs, about 6-8 ns at ss_cold with Cs = 200 fF, to 2e-5 of vcm - vbref (a few uV)
 * in their 87-100 ns. The rst gates precharge 1 pF outputs with tau = 21 ns (reset is long).
 

@@ -10,7 +10,7 @@
 * VCM, cmfb_sc precharges its capacitors, every bootstrap capacitor charges (design review L2).
 *
 * The leaf cells (ota_core, cmfb_sc, bias, sw_boot) are supplied by the netlist that includes
-* this file; this file defines the levels above them: th_inv, th_phase, th_sw, th_core.
+* this file; this file defines the levels above them: th_inv, th_phase, th_sw, th_flip, th_shell, th_core.
 
 * ---- phase drivers ----------------------------------------------------------------------
 .subckt th_inv vdd vss a y
@@ -32,8 +32,10 @@ xirb vdd vss rstb rstd th_inv
 .ends th_phase
 
 * ---- switches and sampling capacitors ---------------------------------------------------
-* Ports: inputs, outputs, the OTA inputs (Cs top plates), vcmi and VCM, buffered phases.
-.subckt th_sw vdd vss inp inn outp outn xin_p xin_n vcmi vcm p1 p1e p2 rstd rstb
+* th_sw: every switch that is off in the hold, and Cs. Ports: inputs, outputs, the OTA inputs
+* (Cs top plates), the Cs bottom plates, vcmi, buffered phases. The benches that hold the hold
+* state as DC use it as it is (benches/hold_dc.inc).
+.subckt th_sw vdd vss inp inn outp outn xin_p xin_n bpl_p bpl_n vcmi p1 p1e rstd rstb
 * sampling (inp -> Cs_p bottom plate, on p1): Ron 101-118 ohm over 0.4-1.4 V at tt and ss_cold
 * (benches/switches.sp), tau 0.12 ns into 1 pF against the 0.5 ns budget; Ron spread 8 % over
 * the 0.6-1.2 V signal band keeps its distortion far under 78 dB at 2.4 MHz
@@ -43,10 +45,6 @@ xs_n vdd vss inn bpl_n p1 sw_boot w=8 cb=250f
 * top plate (c0) on the OTA input, bottom plate on the switched side
 xcs_p xin_n bpl_p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcs_n xin_p bpl_n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* flip (Cs bottom plate -> output, on p2): Ron 320 ohm at tt and ss_cold against the 3 kohm
-* budget (a pole at >= 5 beta f_u), so the flip network adds no pole below 500 MHz
-xf_p vdd vss outp bpl_p p2 sw_boot w=3 cb=150f
-xf_n vdd vss outn bpl_n p2 sw_boot w=3 cb=150f
 * top plate (OTA input -> vcmi, on p1e): opens first, so the sampled charge is set here;
 * Ron 670 ohm (1e-5 of a step in 8 ns of the 94 ns phase), 1.6 mV injection, common mode
 xt_p vdd vss vcmi xin_p p1e sw_boot w=1.5 cb=100f
@@ -62,13 +60,31 @@ xrin_nn xin_n rstd vcmi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.
 xrin_np xin_n rstb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends th_sw
 
+* th_flip: the flip switches, on in the hold
+.subckt th_flip vdd vss outp outn bpl_p bpl_n p2
+* flip (Cs bottom plate -> output, on p2): Ron 320 ohm at tt and ss_cold against the 3 kohm
+* budget (a pole at >= 5 beta f_u), so the flip network adds no pole below 500 MHz
+xf_p vdd vss outp bpl_p p2 sw_boot w=3 cb=150f
+xf_n vdd vss outn bpl_n p2 sw_boot w=3 cb=150f
+.ends th_flip
+
 * ---- the track-and-hold -----------------------------------------------------------------
-.subckt th_core vdd vss inp inn outp outn vcm iref p1 p1e p2 rst
+* th_shell: all of th_core but the OTA (phase drivers, switches, Cs, bias, cmfb_sc); its ports
+* after the track-and-hold's own are the OTA's nets. th_core = th_shell + ota_core; the C_U = 0
+* variant of the settle_cu0 bench is th_shell + ota_core_cu0 (benches/th_core_cu0.inc).
+.subckt th_shell vdd vss inp inn outp outn vcm iref p1 p1e p2 rst xin_p xin_n vcmfb vref_n vref_p
++ vb_tail vb_p vb_n vb_pc vb_nc
 xph vdd vss p1 p1e p2 rst p1d p1b p1ed p2d p2b rstd rstb th_phase
-xsw vdd vss inp inn outp outn xin_p xin_n vcmi vcm p1d p1ed p2d rstd rstb th_sw
+xsw vdd vss inp inn outp outn xin_p xin_n bpl_p bpl_n vcmi p1d p1ed rstd rstb th_sw
+xfl vdd vss outp outn bpl_p bpl_n p2d th_flip
 xbias vdd vss iref vcmi vref_n vref_p vb_tail vb_p vb_n vb_pc vb_nc vb_cmref bias
+xcmfb vdd vss outp outn vcm vb_cmref vcmfb p1d p1b p2d p2b rstd cmfb_sc
+.ends th_shell
+
+.subckt th_core vdd vss inp inn outp outn vcm iref p1 p1e p2 rst
+xsh vdd vss inp inn outp outn vcm iref p1 p1e p2 rst xin_p xin_n vcmfb vref_n vref_p
++ vb_tail vb_p vb_n vb_pc vb_nc th_shell
 * booster drives joined to the cascode-gate nodes by net name (bn_p = gn_p ...): design review L4
 xota vdd vss xin_p xin_n outp outn vcmfb gn_p gn_n gn_p gn_n gp_p gp_n gp_p gp_n vref_n vref_p
 + vb_tail vb_p vb_n vb_pc vb_nc ota_core
-xcmfb vdd vss outp outn vcm vb_cmref vcmfb p1d p1b p2d p2b rstd cmfb_sc
 .ends th_core

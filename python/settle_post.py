@@ -83,16 +83,16 @@ def value_at(rec, tq, key="vod"):
 
 
 def warmup_ok(rec, hl, k):
-    """L2 checks before hold k: CM error and the drift of the held values."""
+    """L2 checks before hold k: (reason or None, CM error, drift of the held values)."""
     if k < 4:
-        return f"only {k} warm-up holds before the measured one (need 4)"
+        return f"only {k} warm-up holds before the measured one (need 4)", None, None
     ends = [value_at(rec, e - 0.2e-9) for (_, e) in hl[:k]]
     cm = value_at(rec, hl[k - 1][1] - 0.2e-9, "voc")
     if abs(cm) > CM_LIMIT:
-        return f"output CM {cm * 1e3:.3f} mV off VCM before the measured hold (limit 1 mV)"
+        return f"output CM {cm * 1e3:.3f} mV off VCM before the measured hold (limit 1 mV)", cm, None
     drift = max(abs(ends[-1] - ends[-3]), abs(ends[-2] - ends[-4]))
     if drift > DRIFT_LIMIT:
-        return f"held value still moving: {drift * 1e6:.1f} uV over the last two cycles (limit 10 uV)"
+        return f"held value still moving: {drift * 1e6:.1f} uV over the last two cycles (limit 10 uV)", cm, drift
     return None, cm, drift
 
 
@@ -115,9 +115,9 @@ def step_figures(path, amp):
         raise SettlingError(f"no hold phase (p2) found in {path}")
     k = len(hl) - 1
     step_mv = int(round(2 * float(amp) * 1000))
-    chk = warmup_ok(rec, hl, k)
-    if isinstance(chk, str):
-        print(f"no figure for the {step_mv} mV step: {chk}")
+    reason, _, _ = warmup_ok(rec, hl, k)
+    if reason:
+        print(f"no figure for the {step_mv} mV step: {reason}")
         return
     ts, final = measure(rec, *hl[k])
     print(f"step {step_mv} mV: final {final:.6f} V")
@@ -158,11 +158,10 @@ def main(argv):
         if not hl:
             raise SettlingError("no hold phase (p2) found in the record")
         k = len(hl) - 1
-        chk = warmup_ok(rec, hl, k)
-        if isinstance(chk, str):
-            print(f"no figure: {chk}")
+        reason, cm, drift = warmup_ok(rec, hl, k)
+        if reason:
+            print(f"no figure: {reason}")
             return 0
-        _, cm, drift = chk
         print(f"warm-up: {k} holds, CM error {cm * 1e3:.4f} mV, drift {drift * 1e6:.2f} uV")
         if bench == "offset":
             held = value_at(rec, hl[k][1] - 0.2e-9)

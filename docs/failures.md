@@ -107,3 +107,13 @@ showed it. Scratch runs lie in `build/work/<worker>/` (not committed); sign-off 
 23. **A 0.8 pF capacitor bridging outp and outn gave a non-monotonic open-loop gain (f_u 37.8 MHz
     at the outputs' VCM, about 100 MHz parked at +/-0.3 V).** Cause not found; grounded
     capacitors used instead. Run: `ac` at tt (scratch `v_c5`, build/work/A2).
+24. **The switches bench measured the CMFB's vcmfb/vbref-side gate at 0.42/2.5 um after cmfb_sc
+    had moved to 0.42/1.05 um.** Cause: the bench carries its own copy of each switch size. Fix:
+    the bench at 1.05 um (ron_cmfb_ref_max_ohm 8425 ohm at tt). Found by reading the change.
+25. **The noise deck's operating point failed (gmin and source stepping, then "Transient op
+    failed") once benches/hold_dc.inc instanced th_sw in place of its flat copy of the same
+    devices.** Cause: the deck's two OTA copies converge only by source stepping, and the
+    noise analysis's own operating point is found afresh; the device order alone decided it
+    (nodesets of gn, gp and vcmfb made it worse). Fix: the flat copy kept, its sizes held
+    equal to th_sw and th_flip by tests/test_netlists.py; the convergence margin itself is
+    open (pending noise_op). Run: `noise` at tt (scratch build/work/me/nz).
