@@ -1,17 +1,21 @@
 * settle: 0.01 % hold-mode settling of a 0.8 V differential output step (th_core)
-* Warm-up of 6 frames with the input sign alternating, then one hold of 500 ns. The post
+* Warm-up of 14 frames with the input sign alternating, then one hold of 500 ns. The post
 * script (python/settle_post.py settle) finds p2's 50 % point at th_core's pin, takes the
 * final value as the mean of the last 50 ns and prints settle_ns, the last exit from +/- 80 uV,
-* only if the output CM is within 1 mV of VCM and the held value has stopped moving.
+* only once the warm-up has converged (held value and output CM), and cm_mv.
 .include ../ip/th_core.sp
 .param amp=0.4
-.param nw=6
+.param nw=14
 .include settle_src.inc
+.include wires.inc
 xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 rst th_core
 .control
 set num_threads=1
+* reltol 1e-5: the warm-up's 10 uV test on the output CM (about 0.9 V) needs node errors
+* well under 10 uV; at the sign-off's 1e-4 the CM moved 8 uV from hold to hold by numerics alone
+option reltol=1e-5
 save v(outp) v(outn) v(vcm) v(p2) v(vdd)
-tran 0.1n 2012.5n 0 0.097n
+tran 0.1n 3612.5n 0 0.097n
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn)) / 2 - v(vcm)
 let vp2 = v(p2)

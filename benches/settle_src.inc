@@ -1,11 +1,12 @@
-* Stimulus of the transient benches of th_core (settle, settle_cu0): the supply, VCM, the
-* 10 uA reference, the phases in th_clkgen's edge order, and a 0.8 V differential input whose
-* sign alternates from frame to frame (design review L1, L2).
+* Stimulus of the transient benches of th_core (settle, settle_cu0, settle_2n, steps, offset):
+* the supply, VCM, the 10 uA reference, the phases in th_clkgen's edge order, and a 0.8 V
+* differential input whose sign alternates from frame to frame (design review L1, L2), driven
+* through 100 ohm a side with 200 ps edges, the converter's driver (design review R4).
 * Frame 200 ns (5 MS/s), tick 6.25 ns: tick 0 p2 falls, tick 1 p1 and p1e rise, tick 16 p1e
 * falls (sample), tick 17 p1 falls, tick 18 p2 rises (hold, 14 ticks). rst is high to 150 ns;
 * frames start at 200 ns. Frames k = 0..nw-1 are warm-up (nw even, a .param of the deck);
 * frame nw is measured: its p2 rises at 312.5 ns + nw x 200 ns and stays high for 500 ns (the
-* record ends 500 ns later); its input sign is +. nw = 6: the measured p2 rises at 1512.5 ns.
+* record ends 500 ns later); its input sign is +. nw = 14: the measured p2 rises at 3112.5 ns.
 * Edges are 200 ps. {amp} is the input amplitude a side (0.4 V: a 0.8 V differential step).
 * The decks run tran with a 0.097 ns maximum step, not commensurate with these edges: a 0.1 ns
 * step stopped one run with "Timestep too small" (docs/failures.md).
@@ -24,9 +25,11 @@ bp1 p1 0 v = {vdd} * v(p1a) * v(en)
 bp1e p1e 0 v = {vdd} * v(p1ea) * v(en)
 * input sign: + in even frames, - in odd frames, changed 1 ns after tick 0 (p2 low, before track; apart from the other edges);
 * held at + from the measured frame's sample on (en low), so no input edge reaches the hold
-vsgn sgn 0 pulse(1 -1 401n 1n 1n 199n 400n)
-binp inp 0 v = 0.9 + {amp} * (v(sgn) * v(en) + 1 - v(en))
-binn inn 0 v = 0.9 - {amp} * (v(sgn) * v(en) + 1 - v(en))
+vsgn sgn 0 pulse(1 -1 401n 0.2n 0.2n 199.8n 400n)
+binp inp_s 0 v = 0.9 + {amp} * (v(sgn) * v(en) + 1 - v(en))
+binn inn_s 0 v = 0.9 - {amp} * (v(sgn) * v(en) + 1 - v(en))
+rsrc_p inp_s inp 100
+rsrc_n inn_s inn 100
 * the converter's load, 1 pF a side
 cl_p outp 0 1p
 cl_n outn 0 1p

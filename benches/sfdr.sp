@@ -1,9 +1,11 @@
 * sfdr: SFDR of the held samples for a 1.2 Vpp differential input near Nyquist, and the
 * supply power while converting it. rtl/th_clkgen.sv runs in ngspice through d_cosim
 * (benches/clkgen_cosim.inc) and drives th_core's phases from a 160 MHz clock. Warm-up of
-* 12 frames from rst, then a coherent record of 64 holds at fin = 31/64 fs = 2.421875 MHz.
-* The post script (python/sfdr_post.py) takes each held value 1 ns before p2 falls, the
-* spectrum of the last 64, and the mean supply power over them.
+* 14 frames from rst, then a coherent record of 64 holds at fin = 31/64 fs = 2.421875 MHz.
+* The input comes through 100 ohm a side (the converter's driver, design review R4); the
+* nets carry their estimated wire loads (benches/wires.inc, design review R5). The post
+* script (python/sfdr_post.py) takes each held value 1 ns before p2 falls, the spectrum of the
+* 64 holds after the warm-up, and the mean supply power over them.
 .include ../ip/th_core.sp
 .include clkgen_cosim.inc
 vsup vdd 0 {vdd}
@@ -13,17 +15,20 @@ iref vdd iref 10u
 vclk clk 0 pulse(0 {vdd} 3.075n 0.1n 0.1n 3.025n 6.25n)
 vrstn rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 * full scale: 0.3 V a side around 0.9 V, 1.2 Vpp differential
-vinp inp 0 sin(0.9 0.3 2.421875meg 0 0 0)
-vinn inn 0 sin(0.9 -0.3 2.421875meg 0 0 0)
+vinp inp_s 0 sin(0.9 0.3 2.421875meg 0 0 0)
+vinn inn_s 0 sin(0.9 -0.3 2.421875meg 0 0 0)
+rsrc_p inp_s inp 100
+rsrc_n inn_s inn 100
 cl_p outp 0 1p
 cl_n outn 0 1p
 xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 rst th_core
+.include wires.inc
 .control
 set num_threads=1
 shell iverilog -g2012 -o th_clkgen.vvp $ROOT/rtl/th_clkgen.sv
 save v(outp) v(outn) v(vcm) v(p2) v(vdd) v(rst) i(vsup)
 * a step not commensurate with the clock edges (see clkgen_cosim.inc)
-tran 0.097n 15434n 0 0.097n
+tran 0.097n 16034n 0 0.097n
 * the clkgen must have run: rst falls after the release (a failed measure voids the run)
 meas tran t_rst when v(rst)=0.9 fall=1
 let t_rst_ns = t_rst * 1e9

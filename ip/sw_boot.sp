@@ -71,12 +71,16 @@ xi2p onx ona vdd vdd sky130_fd_pr__pfet_01v8 w={wdp/2} l=0.15 nf=1 ad={0.145*wdp
 xi3n onb onx vss vss sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 nf=1 ad={0.29*wdn} as={0.29*wdn} pd={2*(wdn+0.29)} ps={2*(wdn+0.29)}
 xi3p onb onx vdd vdd sky130_fd_pr__pfet_01v8 w={wdp} l=0.15 nf=1 ad={0.29*wdp} as={0.29*wdp} pd={2*(wdp+0.29)} ps={2*(wdp+0.29)}
 
-* nb pull-down enable: cben = NOR(onx, on_d); on_d = onx through two long-channel inverters
-* (l = 1, about 1-2 ns): falls at once at turn-on, rises only after ng has fallen at turn-off
-xd1n ond1 onx vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd1p ond1 onx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2n on_d ond1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd2p on_d ond1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nb pull-down enable: cben = NOR(onx, on_d); on_d = onx through two inverters loaded by 50 fF
+* MIMs (about 1 ns each): falls at once at turn-on, rises only after ng has fallen at turn-off.
+* Short-L inverters into a capacitor, not long-L ones: a long-L device in triode couples its
+* input edge onto its output through Cgd (0.35 V past the rails, 2.2 V across the next gate)
+xd1n ond1 onx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1p ond1 onx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcd1 ond1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xd2n on_d ond1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2p on_d ond1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcd2 on_d vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xnr1n cben onx vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnr2n cben on_d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnr1p nrm onx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

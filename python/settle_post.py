@@ -9,10 +9,14 @@ hold (the last one for settle; every hold of the step sweep for steps) gives
     final     = mean of vod over the hold's last 50 ns
     settle_ns = last exit of vod from final +/- 80 uV (0.01 % of 0.8 V) after p2's 50 % point
 
-and a figure is printed only where the warm-up has settled (design review L2): the output CM
-within 1 mV of VCM at the end of the hold before the measured one, and the held value of the
-last two warm-up cycles of each sign moved less than 10 uV from the cycle before. Otherwise the
-reason is printed and no figure. Exits non-zero on a missing or unreadable record.
+and a figure is printed only where the warm-up has converged (design review L2, R2): the held
+value and the output CM at the end of each of the last two warm-up holds of each sign moved less
+than 10 uV from the hold of the same sign before it. Otherwise the reason is printed and no
+figure. The output CM error is a figure of its own, never a gate (design review R2):
+
+    cm_mv     = mean of voc over the measured hold's last 50 ns (the final-value window), in mV
+
+Exits non-zero on a missing or unreadable record.
 
 The offset bench (zero input) prints offset_mv, the held value of the measured hold over the
 track-and-hold's gain of 1 (Cs/Cs). The steps bench writes one record a step, steps_<V>.dat
@@ -20,7 +24,17 @@ track-and-hold's gain of 1 (Cs/Cs). The steps bench writes one record a step, st
 gp_p) from their final values during the measured hold, and the time after p2's 50 % point
 at which xn_p last leaves +/- 1 mV of its final value (the booster's recovery, L3).
 
-Usage: settle_post.py settle | settle_cu0 | offset | steps
+The settle_2n bench (design review L2) writes two records of the same deck, settle_n.dat (N = 14
+warm-up frames) and settle_2n.dat (2N = 28): it prints settle_ns of the 2N record, settle_n_ns of
+the N record and dsettle_ns = |settle_ns - settle_n_ns| (agreement asked: 0.5 ns).
+
+The steps bench also prints, for each step, slew_ns: the time after p2's 50 % point at which
+vod first comes within 10 % of the step of its final value (the end of the large-signal part),
+and the recovery of the booster nodes after it (design review R6): rec_<node>_ns, the last exit
+of xn_p, gn_p, xp_p, gp_p from +/- 1 mV of their final values, and rec_over_slew = the latest of
+them over slew_ns (recovery inside the slewing time: at most 1).
+
+Usage: settle_post.py settle | settle_cu0 | settle_2n | offset | steps
 """
 import os
 import sys
@@ -28,11 +42,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from settling import SettlingError, crossing_time, settle_time  # noqa: E402
+from settling import SettlingError, settle_time  # noqa: E402
 
 BAND = 80e-6          # 0.01 % of the 0.8 V step
 FINAL_WINDOW = 50e-9
-CM_LIMIT = 1e-3
 DRIFT_LIMIT = 10e-6
 
 
@@ -83,17 +96,31 @@ def value_at(rec, tq, key="vod"):
 
 
 def warmup_ok(rec, hl, k):
-    """L2 checks before hold k: (reason or None, CM error, drift of the held values)."""
+    """Warm-up before hold k (design review L2, R2): (reason or None, drift of the held value,
+    drift of the output CM), each the larger change between the last two holds of each sign."""
     if k < 4:
         return f"only {k} warm-up holds before the measured one (need 4)", None, None
     ends = [value_at(rec, e - 0.2e-9) for (_, e) in hl[:k]]
-    cm = value_at(rec, hl[k - 1][1] - 0.2e-9, "voc")
-    if abs(cm) > CM_LIMIT:
-        return f"output CM {cm * 1e3:.3f} mV off VCM before the measured hold (limit 1 mV)", cm, None
+    cms = [value_at(rec, e - 0.2e-9, "voc") for (_, e) in hl[:k]]
     drift = max(abs(ends[-1] - ends[-3]), abs(ends[-2] - ends[-4]))
+    dcm = max(abs(cms[-1] - cms[-3]), abs(cms[-2] - cms[-4]))
     if drift > DRIFT_LIMIT:
-        return f"held value still moving: {drift * 1e6:.1f} uV over the last two cycles (limit 10 uV)", cm, drift
-    return None, cm, drift
+        return (f"held value still moving: {drift * 1e6:.1f} uV between the last holds of the "
+                f"same sign (limit 10 uV)"), drift, dcm
+    if dcm > DRIFT_LIMIT:
+        return (f"output CM still moving: {dcm * 1e6:.1f} uV between the last holds of the "
+                f"same sign (limit 10 uV)"), drift, dcm
+    return None, drift, dcm
+
+
+def cm_final(rec, start, end):
+    """Output CM error over the measured hold's final-value window (V)."""
+    t = rec["time"]
+    sel = (t >= max(start, end - FINAL_WINDOW)) & (t <= end)
+    if np.count_nonzero(sel) < 2:
+        raise SettlingError("fewer than two samples in the final-value window")
+    ts, vs = t[sel], rec["voc"][sel]
+    return float(np.trapezoid(vs, ts) / (ts[-1] - ts[0]))
 
 
 def measure(rec, start, end):
@@ -105,36 +132,7 @@ def measure(rec, start, end):
 
 STEP_AMPS = ["0.025", "0.1", "0.2", "0.3", "0.4"]
 RECOVERY_BAND = 1e-3
-
-
-def step_figures(path, amp):
-    """Figures of one step of the steps bench (amp = input amplitude a side, in V)."""
-    rec = load(path)
-    hl = holds(rec)
-    if not hl:
-        raise SettlingError(f"no hold phase (p2) found in {path}")
-    k = len(hl) - 1
-    step_mv = int(round(2 * float(amp) * 1000))
-    reason, _, _ = warmup_ok(rec, hl, k)
-    if reason:
-        print(f"no figure for the {step_mv} mV step: {reason}")
-        return
-    ts, final = measure(rec, *hl[k])
-    print(f"step {step_mv} mV: final {final:.6f} V")
-    print(f"settle_ns_{step_mv:03d}mv = {ts * 1e9:.3f}")
-    start, end = hl[k]
-    t = rec["time"]
-    sel = (t >= start - 1e-9) & (t <= end)
-    for node in ("xn", "gn", "xp", "gp"):
-        key = "v" + node
-        if key not in rec:
-            raise SettlingError(f"{path} lacks the column {key}")
-        v = rec[key][sel]
-        fin = final_of(t[sel], v)
-        print(f"peak_{node}_mv_{step_mv:03d}mv = {1e3 * float(np.max(np.abs(v - fin))):.3f}")
-        if node == "xn":
-            rec_t, _ = settle_time(t[sel], v, start, RECOVERY_BAND, final=fin)
-            print(f"rec_xn_ns_{step_mv:03d}mv = {rec_t * 1e9:.3f}")
+SLEW_FRACTION = 0.1
 
 
 def final_of(t, v):
@@ -142,9 +140,67 @@ def final_of(t, v):
     return float(np.mean(v[sel]))
 
 
+def measured(path):
+    """(record, holds, index of the measured hold) of a settle-family record, or raise."""
+    rec = load(path)
+    hl = holds(rec)
+    if not hl:
+        raise SettlingError(f"no hold phase (p2) found in {path}")
+    return rec, hl, len(hl) - 1
+
+
+def step_figures(path, amp):
+    """Figures of one step of the steps bench (amp = input amplitude a side, in V)."""
+    rec, hl, k = measured(path)
+    step_mv = int(round(2 * float(amp) * 1000))
+    reason, _, _ = warmup_ok(rec, hl, k)
+    if reason:
+        print(f"no figure for the {step_mv} mV step: {reason}")
+        return
+    start, end = hl[k]
+    ts, final = measure(rec, start, end)
+    print(f"step {step_mv} mV: final {final:.6f} V")
+    print(f"settle_ns_{step_mv:03d}mv = {ts * 1e9:.3f}")
+    print(f"cm_mv_{step_mv:03d}mv = {cm_final(rec, start, end) * 1e3:.4f}")
+    t = rec["time"]
+    sel = (t >= start - 1e-9) & (t <= end)
+    err = np.abs(rec["vod"][sel] - final)
+    inside = np.nonzero((t[sel] >= start) & (err <= SLEW_FRACTION * abs(final)))[0]
+    if len(inside) == 0:
+        raise SettlingError(f"{path}: vod never comes within 10 % of its final value")
+    slew = float(t[sel][inside[0]] - start)
+    print(f"slew_ns_{step_mv:03d}mv = {slew * 1e9:.3f}")
+    worst = 0.0
+    for node in ("xn", "gn", "xp", "gp"):
+        key = "v" + node
+        if key not in rec:
+            raise SettlingError(f"{path} lacks the column {key}")
+        v = rec[key][sel]
+        fin = final_of(t[sel], v)
+        print(f"peak_{node}_mv_{step_mv:03d}mv = {1e3 * float(np.max(np.abs(v - fin))):.3f}")
+        rec_t, _ = settle_time(t[sel], v, start, RECOVERY_BAND, final=fin)
+        print(f"rec_{node}_ns_{step_mv:03d}mv = {rec_t * 1e9:.3f}")
+        worst = max(worst, rec_t)
+    print(f"rec_over_slew_{step_mv:03d}mv = {worst / slew:.3f}")
+
+
+def settle_figures(path, label=""):
+    """settle_ns and cm_mv of the measured hold of one record; None if the warm-up is open."""
+    rec, hl, k = measured(path)
+    reason, drift, dcm = warmup_ok(rec, hl, k)
+    if reason:
+        print(f"no figure{label}: {reason}")
+        return None
+    print(f"warm-up{label}: {k} holds, held-value drift {drift * 1e6:.2f} uV, CM drift {dcm * 1e6:.2f} uV")
+    start, end = hl[k]
+    ts, final = measure(rec, start, end)
+    return rec, hl, k, ts, final, cm_final(rec, start, end)
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("settle", "settle_cu0", "settle_2n", "offset", "steps"):
-        print("usage: settle_post.py settle | settle_cu0 | settle_2n | offset | steps", file=sys.stderr)
+    benches = ("settle", "settle_cu0", "settle_2n", "offset", "steps")
+    if len(argv) != 2 or argv[1] not in benches:
+        print("usage: settle_post.py " + " | ".join(benches), file=sys.stderr)
         return 2
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -153,23 +209,30 @@ def main(argv):
             for amp in STEP_AMPS:
                 step_figures(os.path.join(folder, f"steps_{amp}.dat"), amp)
             return 0
-        rec = load(os.path.join(folder, bench + ".dat"))
-        hl = holds(rec)
-        if not hl:
-            raise SettlingError("no hold phase (p2) found in the record")
-        k = len(hl) - 1
-        reason, cm, drift = warmup_ok(rec, hl, k)
-        if reason:
-            print(f"no figure: {reason}")
+        if bench == "settle_2n":
+            n = settle_figures(os.path.join(folder, "settle_n.dat"), " (N = 14)")
+            m = settle_figures(os.path.join(folder, "settle_2n.dat"), " (2N = 28)")
+            if m:
+                print(f"final_v = {m[4]:.6f}")
+                print(f"settle_ns = {m[3] * 1e9:.3f}")
+                print(f"cm_mv = {m[5] * 1e3:.4f}")
+            if n:
+                print(f"settle_n_ns = {n[3] * 1e9:.3f}")
+            if n and m:
+                print(f"dsettle_ns = {abs(m[3] - n[3]) * 1e9:.3f}")
             return 0
-        print(f"warm-up: {k} holds, CM error {cm * 1e3:.4f} mV, drift {drift * 1e6:.2f} uV")
+        r = settle_figures(os.path.join(folder, bench + ".dat"))
+        if r is None:
+            return 0
+        rec, hl, k, ts, final, cm = r
         if bench == "offset":
             held = value_at(rec, hl[k][1] - 0.2e-9)
             print(f"offset_mv = {held * 1e3:.4f}")
+            print(f"cm_mv = {cm * 1e3:.4f}")
             return 0
-        ts, final = measure(rec, *hl[k])
         print(f"final_v = {final:.6f}")
         print(f"settle_ns = {ts * 1e9:.3f}")
+        print(f"cm_mv = {cm * 1e3:.4f}")
     except SettlingError as e:
         print(f"settle_post: {e}", file=sys.stderr)
         return 1

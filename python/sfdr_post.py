@@ -4,15 +4,22 @@
 Reads sfdr.dat, written by the deck in its run folder ($SIGNOFF_DIR, else the current folder)
 with wrdata: time, vod = v(outp) - v(outn), voc = output CM - VCM, vp2 = p2 at th_core's pin,
 vdd, isup = current into the supply pin. The held value of each frame is vod 1 ns before p2's falling 50 % point
-(the converter samples at the end of the hold). The last 64 holds form the coherent record
+(the converter samples at the end of the hold). 64 holds form the coherent record
 (fin = 31/64 fs); python/spectrum.py gives SFDR and SNR of it (the transient holds no noise:
 its SNR is that of the numerics and is printed for information only). The power is the mean
 of vdd x isup over the 64 frames of the record.
 
-Prints sfdr_db, power_mw (and snr_tran_db, amp_v). Exits non-zero on a missing, short or
-unreadable record; prints no figure where the warm-up has not settled (design review L2): the
-output CM more than 1 mV off VCM at a sampling instant of the record, or the held amplitude of
-the first and second half of the record differing by more than 0.1 %.
+The record starts after the first NW = 14 holds (the warm-up, sized as the settle bench's from
+the CMFB's convergence). Prints sfdr_db, power_mw, cm_mv (the largest output CM error at the
+record's sampling instants, a figure of its own: design review R2) and amp_v, snr_tran_db.
+Exits non-zero on a missing, short or unreadable record; prints no figure where the warm-up has
+not converged (design review L2): the held amplitude of the two halves of the record differing
+by more than 0.1 %, or the mean output CM of the first and the last 16 samples more than 10 uV
+apart.
+
+`sfdr_post.py 2n` (the sfdr_2n bench, design review L2) reads one longer record and takes two
+records from it, after N = 14 and after 2N = 28 warm-up holds: sfdr_db is the 2N record's,
+sfdr_n_db the N record's, dsfdr_db = |sfdr_db - sfdr_n_db| (agreement asked: 0.5 dB).
 """
 import os
 import sys
@@ -23,16 +30,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spectrum import SpectrumError, analyse  # noqa: E402
 
 N_REC = 64
+NW = 14
 CYCLES = 31
 T_BEFORE = 1e-9
+DRIFT_LIMIT = 10e-6
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "sfdr.dat")
+def load(path):
     if not os.path.isfile(path):
-        print(f"sfdr_post: record {path} not found (did the transient run?)", file=sys.stderr)
-        return 1
+        raise SpectrumError(f"record {path} not found (did the transient run?)")
     with open(path) as f:
         names = [n.lower() for n in f.readline().split()]
     data = np.loadtxt(path, skiprows=1)
@@ -41,52 +47,86 @@ def main():
     for w in want:
         hits = [i for i, n in enumerate(names) if n == w or n.endswith(w)]
         if not hits:
-            print(f"sfdr_post: column {w} missing in {path} (has {names})", file=sys.stderr)
-            return 1
+            raise SpectrumError(f"column {w} missing in {path} (has {names})")
         idx[w] = hits[0]
     t = data[:, idx["time"]]
     keep = np.concatenate(([True], np.diff(t) > 0))
     data = data[keep]
-    t, vod, voc, vp2, vdd, isup = (data[:, idx[w]] for w in want)
-    half = 0.5 * float(np.median(vdd))
+    return {w: data[:, idx[w]] for w in want}
+
+
+def hold_ends(r):
+    t, vp2 = r["time"], r["vp2"]
+    half = 0.5 * float(np.median(r["vdd"]))
     above = vp2 > half
-    falls = []
-    for k in np.nonzero(above[:-1] & ~above[1:])[0]:
-        falls.append(t[k] + (half - vp2[k]) / (vp2[k + 1] - vp2[k]) * (t[k + 1] - t[k]))
-    if len(falls) < N_REC + 2:
-        print(f"sfdr_post: only {len(falls)} holds in the record, {N_REC + 2} needed", file=sys.stderr)
-        return 1
-    ends = np.array(falls[-N_REC:])
-    samples = np.interp(ends - T_BEFORE, t, vod)
+    return [t[k] + (half - vp2[k]) / (vp2[k + 1] - vp2[k]) * (t[k + 1] - t[k])
+            for k in np.nonzero(above[:-1] & ~above[1:])[0]]
+
+
+def record(r, falls, nw, label):
+    """Spectrum, power and warm-up test of the 64 holds after the first nw; None if open."""
+    if len(falls) < nw + N_REC:
+        raise SpectrumError(f"only {len(falls)} holds in the record, {nw + N_REC} needed")
+    t = r["time"]
+    ends = np.array(falls[nw:nw + N_REC])
+    samples = np.interp(ends - T_BEFORE, t, r["vod"])
+    res = analyse(samples, CYCLES)
+    frame = (ends[-1] - ends[0]) / (N_REC - 1)
+    sel = (t >= ends[0] - frame) & (t <= ends[-1])
+    power = float(np.trapezoid(r["vdd"][sel] * r["isup"][sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+    first, second = samples[: N_REC // 2], samples[N_REC // 2:]
+    a1, a2 = np.max(np.abs(first)), np.max(np.abs(second))
+    cm = np.interp(ends - T_BEFORE, t, r["voc"])
+    dcm = abs(float(np.mean(cm[:16]) - np.mean(cm[-16:])))
+    print(f"record{label}: {N_REC} holds after {nw} warm-up holds, {ends[0] * 1e6:.4f} to "
+          f"{ends[-1] * 1e6:.4f} us; peak {a1:.5f} / {a2:.5f} V in the two halves; CM drift "
+          f"{dcm * 1e6:.2f} uV")
+    reason = None
+    if abs(a1 - a2) > 1e-3 * max(a1, a2):
+        reason = "the held amplitude still moves between the two halves of the record"
+    elif dcm > DRIFT_LIMIT:
+        reason = f"the output CM still moves ({dcm * 1e6:.1f} uV over the record, limit 10 uV)"
+    return res, power, float(np.max(np.abs(cm))), reason
+
+
+def main(argv):
+    mode = argv[1] if len(argv) > 1 else "n"
+    if mode not in ("n", "2n"):
+        print("usage: sfdr_post.py [n | 2n]", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        r = analyse(samples, CYCLES)
+        r = load(os.path.join(folder, "sfdr.dat"))
+        falls = hold_ends(r)
+        res, power, cm, reason = record(r, falls, NW, "")
+        if mode == "2n":
+            res2, _, cm2, reason2 = record(r, falls, 2 * NW, " (2N)")
     except SpectrumError as e:
         print(f"sfdr_post: {e}", file=sys.stderr)
         return 1
-    # warm-up check: amplitude of each half of the record (each half holds 15.5 cycles)
-    frame = (ends[-1] - ends[0]) / (N_REC - 1)
-    t0, t1 = ends[0] - frame, ends[-1]
-    sel = (t >= t0) & (t <= t1)
-    power = float(np.trapezoid(vdd[sel] * isup[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
-    first, second = samples[: N_REC // 2], samples[N_REC // 2:]
-    a1, a2 = np.max(np.abs(first)), np.max(np.abs(second))
-    print(f"record: {N_REC} holds from {ends[0] * 1e6:.4f} us to {ends[-1] * 1e6:.4f} us; "
-          f"peak {a1:.5f} V / {a2:.5f} V in the two halves")
-    print(f"amp_v = {r['amplitude']:.5f}")
-    print(f"snr_tran_db = {r['snr_db']:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
-    cm = np.interp(ends - T_BEFORE, t, voc)
-    worst = float(np.max(np.abs(cm)))
-    print(f"output CM at the sampling instants: at most {worst * 1e3:.4f} mV off VCM")
-    if worst > 1e-3:
-        print("no sfdr figure: the output CM is more than 1 mV off VCM in the record")
+    if mode == "n":
+        if reason:
+            print(f"no figure: {reason}")
+            return 0
+        print(f"amp_v = {res['amplitude']:.5f}")
+        print(f"snr_tran_db = {res['snr_db']:.2f}")
+        print(f"cm_mv = {cm * 1e3:.4f}")
+        print(f"sfdr_db = {res['sfdr_db']:.2f}")
         return 0
-    if abs(a1 - a2) > 1e-3 * max(a1, a2):
-        print("no sfdr figure: the held amplitude still moves between the two halves of the record")
-        return 0
-    print(f"sfdr_db = {r['sfdr_db']:.2f}")
+    if reason2:
+        print(f"no figure (2N): {reason2}")
+    else:
+        print(f"cm_mv = {cm2 * 1e3:.4f}")
+        print(f"sfdr_db = {res2['sfdr_db']:.2f}")
+    if reason:
+        print(f"no figure (N): {reason}")
+    else:
+        print(f"sfdr_n_db = {res['sfdr_db']:.2f}")
+    if not reason and not reason2:
+        print(f"dsfdr_db = {abs(res2['sfdr_db'] - res['sfdr_db']):.2f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
