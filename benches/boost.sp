@@ -1,21 +1,24 @@
-* boost: loop gain and phase margin of boost_n and boost_p in ota_core, with C_U, by Tian's double injection
+* boost: each booster loop of ota_core with C_U, by Tian's double injection, and the doublet it puts into G(s)
 * Each booster loop is broken between its drive pin (bn, bp) and the cascode-gate pin (gn, gp)
 * by a voltage probe (+ at the gate side) and a current injected into the gate side, in
 * differential mode (opposite signs on the two sides); the other booster loop stays closed.
-* T = -1/(1 - 1/(2 (Iv Vc - Vv Ic) + Vv + Ic)) with Vv, Iv from the voltage run and Vc, Ic from
-* the current run (half-differences of the two sides); pm = 180 + phase(T) at |T| = 1.
-* f'_ua, the booster's unity-gain frequency without C_U (reference paper, section 4.2), is taken
-* from the operating point as g_ma1 / (2 pi C_La): g_ma1 = gm of one booster input device,
-* C_La = Cgg of the cascode device it drives (the paper's C_GS3 + C_GD3; the booster's own
-* output capacitance, about 10-20 fF, is left out). A crossing of |v(b)/v(x)| is not used: in
-* the loop the ratio has a feedthrough floor above 0 dB for boost_n.
 * The main OTA sits as in the ac bench: 1 GH DC paths from the outputs set its inputs at vcmi,
-* a DC-only servo holds its output CM at vcm; 1.5 pF a side.
+* a DC-only servo holds its output CM at vcm; 1.5 pF a side; each input is a source of its DC
+* path's node (held by 1 F at AC) plus the AC input, so the inputs are at AC ground in the
+* loop runs (as the hold's summing node nearly is, tied to the quiet output through Cs).
+* Five AC runs, each written with wrdata for python/boost_post.py (the figures are its):
+*   boost_g.dat   main input +/-0.5, probes at 0: G = vod/vid and the probe quantities
+*   boost_nv.dat  boost_n probe voltage +/-1;  boost_ni.dat  boost_n probe current +/-1
+*   boost_pv.dat  boost_p probe voltage +/-1;  boost_pi.dat  boost_p probe current +/-1
+* each row: frequency, then re/im of vod (outp - outn), vg (half-difference of the gate-side
+* nodes), ig (half-difference of the probe currents), vb/vx (booster output over input, both
+* differential). The operating point's node voltages go to boost_op.dat (python/opcheck.py).
+* Sign check of design review O3 (DC, node voltages): raise gn_p by 1 mV and gn_n by -1 mV
+* through the probes; the cascode lifts xn_p, and boost_n must answer by lowering bn_p.
 .include ../ip/ota_core.sp
 .include ../ip/bias.sp
 vdd vdd 0 {vdd}
 vcm vcm 0 0.9
-* ---- the OTA with C_U
 iref vdd iref 10u
 xb vdd 0 iref vcmi vref_n vref_p vb_tail vb_p vb_n vb_pc vb_nc vb_cmref bias
 xo vdd 0 inp inn outp outn vcmfb bn_p bn_n gn_p gn_n bp_p bp_n gp_p gp_n vref_n vref_p
@@ -24,12 +27,18 @@ clp outp 0 1.5p
 cln outn 0 1.5p
 bfp fp 0 v = v(outn) + v(vcmi) - v(vcm)
 bfn fn 0 v = v(outp) + v(vcmi) - v(vcm)
-lfp fp inp 1e9
-lfn fn inn 1e9
+lfp fp dp 1e9
+lfn fn dn 1e9
+cdp dp 0 1
+cdn dn 0 1
+vacp acp 0 dc 0 ac 0
+vacn acn 0 dc 0 ac 0
+binp inp 0 v = v(dp) + v(acp)
+binn inn 0 v = v(dn) + v(acn)
 bcm cms 0 v = v(vb_cmref) + 100 * (0.5 * (v(outp) + v(outn)) - v(vcm))
 lcm cms vcmfb 1e9
 ccm vcmfb 0 1
-* probes of the boost_n loop (dc offsets dn for the sign check) and of the boost_p loop
+* probes of the boost_n loop and of the boost_p loop
 vnp gn_p bn_p dc 0 ac 0
 vnn gn_n bn_n dc 0 ac 0
 inp 0 gn_p dc 0 ac 0
@@ -40,80 +49,19 @@ ipp 0 gp_p dc 0 ac 0
 ipn 0 gp_n dc 0 ac 0
 .control
 set num_threads=1
-set failed = 0
-* ---- operating point: main stack and booster devices in saturation
+set wr_singlescale
+set wr_vecnames
+* ---- operating point: every node of the main stack and of both boosters
 op
+wrdata boost_op.dat v(bn_n) v(bn_p) v(bp_n) v(bp_p) v(gn_n) v(gn_p) v(gp_n) v(gp_p) v(inn) v(inp)
++ v(outn) v(outp) v(vcm) v(vcmi) v(vb_n) v(vb_nc) v(vb_p) v(vb_pc) v(vb_tail) v(vcmfb) v(vdd)
++ v(vref_n) v(vref_p) v(xo.xbn.cmc) v(xo.xbn.cmd) v(xo.xbn.fn) v(xo.xbn.fp) v(xo.xbn.tc)
++ v(xo.xbn.tn) v(xo.xbn.tq) v(xo.xbn.un) v(xo.xbn.up) v(xo.xbp.cmc) v(xo.xbp.cmd) v(xo.xbp.fn)
++ v(xo.xbp.fp) v(xo.xbp.tc) v(xo.xbp.tn) v(xo.xbp.tq) v(xo.xbp.wn) v(xo.xbp.wp)
++ v(xo.xmain.tail) v(xo.xn_n) v(xo.xn_p) v(xo.xp_n) v(xo.xp_p)
 let vocm = 0.5 * (v(outp) + v(outn))
-echo "xn_p $&v(xo.xn_p) xn_n $&v(xo.xn_n) vref_n $&v(vref_n); xp_p $&v(xo.xp_p) xp_n $&v(xo.xp_n) vref_p $&v(vref_p)"
-echo "gn_p $&v(gn_p) gp_p $&v(gp_p); output CM $&vocm"
-let mn = 0
-let sv = @m.xo.xmain.xmtf.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xmain.xmtf.msky130_fd_pr__nfet_01v8[vdsat]
-let mn = sv
-let sv = @m.xo.xmain.xm1p1.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xmain.xm1p1.msky130_fd_pr__nfet_01v8[vdsat]
-let mn = min(mn, sv)
-let sv = @m.xo.xmain.xm3p.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xmain.xm3p.msky130_fd_pr__nfet_01v8[vdsat]
-let mn = min(mn, sv)
-let sv = abs(@m.xo.xmain.xm5p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xo.xmain.xm5p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mn = min(mn, sv)
-let sv = abs(@m.xo.xmain.xm7p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xmain.xm7p.msky130_fd_pr__pfet_01v8[vdsat])
-let mn = min(mn, sv)
-echo "main stack: least Vds - Vdsat $&mn V"
-* boost_n: tail, cascode of tail, input, fold sink, NMOS cascode, PMOS cascode, PMOS load
-let bn = abs(@m.xo.xbn.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xbn.xmt.msky130_fd_pr__pfet_01v8[vdsat])
-let sv = abs(@m.xo.xbn.xmtc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xbn.xmtc.msky130_fd_pr__pfet_01v8[vdsat])
-let bn = min(bn, sv)
-let sv = abs(@m.xo.xbn.xmip.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xo.xbn.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let bn = min(bn, sv)
-let sv = @m.xo.xbn.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xbn.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
-let bn = min(bn, sv)
-let sv = @m.xo.xbn.xmncp.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xbn.xmncp.msky130_fd_pr__nfet_01v8[vdsat]
-let bn = min(bn, sv)
-let sv = abs(@m.xo.xbn.xmpcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xbn.xmpcp.msky130_fd_pr__pfet_01v8[vdsat])
-let bn = min(bn, sv)
-let sv = abs(@m.xo.xbn.xmplp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xbn.xmplp.msky130_fd_pr__pfet_01v8[vdsat])
-let bn = min(bn, sv)
-echo "boost_n: least Vds - Vdsat $&bn V"
-* boost_p: tail, cascode of tail, input, fold source, PMOS cascode, NMOS cascode, NMOS load
-let bp = @m.xo.xbp.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xbp.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-let sv = @m.xo.xbp.xmtc.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xbp.xmtc.msky130_fd_pr__nfet_01v8[vdsat]
-let bp = min(bp, sv)
-let sv = @m.xo.xbp.xmip.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xbp.xmip.msky130_fd_pr__nfet_01v8[vdsat]
-let bp = min(bp, sv)
-let sv = abs(@m.xo.xbp.xmsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xbp.xmsp.msky130_fd_pr__pfet_01v8[vdsat])
-let bp = min(bp, sv)
-let sv = abs(@m.xo.xbp.xmpcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xbp.xmpcp.msky130_fd_pr__pfet_01v8[vdsat])
-let bp = min(bp, sv)
-let sv = @m.xo.xbp.xmncp.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xbp.xmncp.msky130_fd_pr__nfet_01v8[vdsat]
-let bp = min(bp, sv)
-let sv = @m.xo.xbp.xmnlp.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xbp.xmnlp.msky130_fd_pr__nfet_01v8[vdsat]
-let bp = min(bp, sv)
-echo "boost_p: least Vds - Vdsat $&bp V"
-if mn < 0
-  set failed = 1
-  echo "main stack device out of saturation"
-end
-if bn < 0
-  set failed = 1
-  echo "boost_n device out of saturation"
-end
-if bp < 0
-  set failed = 1
-  echo "boost_p device out of saturation"
-end
-if abs(vocm - 0.9) > 1e-3
-  set failed = 1
-  echo "output CM off VCM by more than 1 mV"
-end
-let gma_n = @m.xo.xbn.xmip.msky130_fd_pr__pfet_01v8_lvt[gm]
-let cla_n = @m.xo.xmain.xm3p.msky130_fd_pr__nfet_01v8[cgg]
-let gma_p = @m.xo.xbp.xmip.msky130_fd_pr__nfet_01v8[gm]
-let cla_p = @m.xo.xmain.xm5p.msky130_fd_pr__pfet_01v8_lvt[cgg]
-let fua_n_mhz = gma_n / (2 * pi * cla_n) / 1e6
-let fua_p_mhz = gma_p / (2 * pi * cla_p) / 1e6
-set fua_n = "$&fua_n_mhz"
-set fua_p = "$&fua_p_mhz"
-echo "boost_n: g_ma1 $&gma_n S, C_La (Cgg of the NMOS cascode) $&cla_n F"
-echo "boost_p: g_ma1 $&gma_p S, C_La (Cgg of the PMOS cascode) $&cla_p F"
+echo "op: xn_p $&v(xo.xn_p) xn_n $&v(xo.xn_n) vref_n $&v(vref_n); xp_p $&v(xo.xp_p) xp_n $&v(xo.xp_n) vref_p $&v(vref_p)"
+echo "op: gn_p $&v(gn_p) gp_p $&v(gp_p); output CM $&vocm"
 let xn0 = v(xo.xn_p)
 let bn0 = v(bn_p)
 let xp0 = v(xo.xp_p)
@@ -122,8 +70,6 @@ set xn0 = "$&xn0"
 set bn0 = "$&bn0"
 set xp0 = "$&xp0"
 set bp0 = "$&bp0"
-* ---- sign check (design review O3): raise gn_p by 1 mV and gn_n by -1 mV through the
-* probes; the cascode lifts xn_p, and boost_n must answer by lowering its drive bn_p
 alter vnp dc = 1m
 alter vnn dc = -1m
 op
@@ -152,88 +98,68 @@ if dxp > 0
 end
 alter vpp dc = 0
 alter vpn dc = 0
-* ---- boost_n loop: voltage run (ac1), then current run (ac2)
+if $sgn = 1
+  echo "sign_n = 1"
+else
+  echo "sign check n failed: bn_p does not fall when xn_p rises"
+end
+if $sgp = 1
+  echo "sign_p = 1"
+else
+  echo "sign check p failed: bp_p does not fall when xp_p rises"
+end
+* ---- G: main input, probes at 0
+alter vacp ac = 0.5
+alter vacn ac = -0.5
+ac dec 40 1 100g
+let vod = v(outp) - v(outn)
+let vgn = 0.5 * (v(gn_p) - v(gn_n))
+let ign = 0.5 * (i(vnp) - i(vnn))
+let vgp = 0.5 * (v(gp_p) - v(gp_n))
+let igp = 0.5 * (i(vpp) - i(vpn))
+let vid = v(inp) - v(inn)
+wrdata boost_g.dat vod vid vgn ign vgp igp
+alter vacp ac = 0
+alter vacn ac = 0
+* ---- boost_n loop: voltage run, then current run
 alter vnp ac = 1
 alter vnn ac = -1
-ac dec 20 1 100g
-let vv = 0.5 * (v(gn_p) - v(gn_n))
-let iv = 0.5 * (i(vnp) - i(vnn))
-let abn = (v(bn_p) - v(bn_n)) / (v(xo.xn_p) - v(xo.xn_n))
-let abn_db = db(abn)
-meas ac a_bn find abn_db at = 1
-set a_bn = "$&a_bn"
-set pvn = "$curplot"
+ac dec 40 1 100g
+let vod = v(outp) - v(outn)
+let vg = 0.5 * (v(gn_p) - v(gn_n))
+let ig = 0.5 * (i(vnp) - i(vnn))
+let ab = (v(bn_p) - v(bn_n)) / (v(xo.xn_p) - v(xo.xn_n))
+wrdata boost_nv.dat vod vg ig ab
 alter vnp ac = 0
 alter vnn ac = 0
 alter inp ac = 1
 alter inn ac = -1
-ac dec 20 1 100g
-let vc = 0.5 * (v(gn_p) - v(gn_n))
-let ic = 0.5 * (i(vnp) - i(vnn))
-let tn = -1 / (1 - 1 / (2 * ({$pvn}.iv * vc - {$pvn}.vv * ic) + {$pvn}.vv + ic))
-let tn_db = db(tn)
-let tn_ph = 180 / pi * cph(tn)
-meas ac tn0 find tn_db at = 1
-meas ac fcn when tn_db = 0 fall = 1
-meas ac phn find tn_ph at = fcn
-let pm_n = 180 + phn
-let fcn_mhz = fcn / 1e6
-set pm_n = "$&pm_n"
-set fcn = "$&fcn_mhz"
-set tn0 = "$&tn0"
+ac dec 40 1 100g
+let vod = v(outp) - v(outn)
+let vg = 0.5 * (v(gn_p) - v(gn_n))
+let ig = 0.5 * (i(vnp) - i(vnn))
+let ab = (v(bn_p) - v(bn_n)) / (v(xo.xn_p) - v(xo.xn_n))
+wrdata boost_ni.dat vod vg ig ab
 alter inp ac = 0
 alter inn ac = 0
-* ---- boost_p loop: voltage run (ac3), then current run (ac4)
+* ---- boost_p loop: voltage run, then current run
 alter vpp ac = 1
 alter vpn ac = -1
-ac dec 20 1 100g
-let vv = 0.5 * (v(gp_p) - v(gp_n))
-let iv = 0.5 * (i(vpp) - i(vpn))
-let abp = (v(bp_p) - v(bp_n)) / (v(xo.xp_p) - v(xo.xp_n))
-let abp_db = db(abp)
-meas ac a_bp find abp_db at = 1
-set a_bp = "$&a_bp"
-set pvp = "$curplot"
+ac dec 40 1 100g
+let vod = v(outp) - v(outn)
+let vg = 0.5 * (v(gp_p) - v(gp_n))
+let ig = 0.5 * (i(vpp) - i(vpn))
+let ab = (v(bp_p) - v(bp_n)) / (v(xo.xp_p) - v(xo.xp_n))
+wrdata boost_pv.dat vod vg ig ab
 alter vpp ac = 0
 alter vpn ac = 0
 alter ipp ac = 1
 alter ipn ac = -1
-ac dec 20 1 100g
-let vc = 0.5 * (v(gp_p) - v(gp_n))
-let ic = 0.5 * (i(vpp) - i(vpn))
-let tp = -1 / (1 - 1 / (2 * ({$pvp}.iv * vc - {$pvp}.vv * ic) + {$pvp}.vv + ic))
-let tp_db = db(tp)
-let tp_ph = 180 / pi * cph(tp)
-meas ac tp0 find tp_db at = 1
-meas ac fcp when tp_db = 0 fall = 1
-meas ac php find tp_ph at = fcp
-let pm_p = 180 + php
-let fcp_mhz = fcp / 1e6
-set pm_p = "$&pm_p"
-set fcp = "$&fcp_mhz"
-set tp0 = "$&tp0"
-* ---- figures
-if $failed = 0
-  echo "boost_n loop: T(1 Hz) $tn0 dB, crossing $fcn MHz"
-  echo "boost_p loop: T(1 Hz) $tp0 dB, crossing $fcp MHz"
-  echo "pm_n_deg = $pm_n"
-  echo "pm_p_deg = $pm_p"
-  echo "a_bn_db = $a_bn"
-  echo "a_bp_db = $a_bp"
-  echo "fua_n_mhz = $fua_n"
-  echo "fua_p_mhz = $fua_p"
-  if $sgn = 1
-    echo "sign_n = 1"
-  else
-    echo "sign check n failed: bn_p does not fall when xn_p rises"
-  end
-  if $sgp = 1
-    echo "sign_p = 1"
-  else
-    echo "sign check p failed: bp_p does not fall when xp_p rises"
-  end
-else
-  echo "no figures: a device is out of saturation or the output CM is off (see above)"
-end
+ac dec 40 1 100g
+let vod = v(outp) - v(outn)
+let vg = 0.5 * (v(gp_p) - v(gp_n))
+let ig = 0.5 * (i(vpp) - i(vpn))
+let ab = (v(bp_p) - v(bp_n)) / (v(xo.xp_p) - v(xo.xp_n))
+wrdata boost_pi.dat vod vg ig ab
 .endc
 .end

@@ -4,8 +4,11 @@
 * by double injection (Tian), differential: a voltage source from each OTA output (x) to the
 * network (y) and a current into x, +1 on the p side and -1 on the n side; two AC runs
 * (u = 1 voltage, u = 0 current) give T = -1/(1 - 1/(2 (Ix1 Vx2 - Vx1 Ix2) + Vx1 + Ix2)).
-* Prints pm_deg and f_c_mhz (loop crossover) only from an operating point whose stacked
-* devices are all in saturation, with the OTA input CM at vcmi and the output CM at VCM.
+* The operating point's node voltages (every node of the main stack and of both boosters, and
+* the CM levels) go to loop_op.dat and the two runs' probe quantities to loop.dat (re, im of
+* vx1 ix1 vx2 ix2); python/boost_post.py (mode loop) prints pm_deg and f_c_mhz only from an
+* operating point whose devices are all in saturation (python/opcheck.py margins, printed as
+* figures), with the OTA input CM at vcmi and the output CM at VCM.
 * the leaf cells ota_core, bias, cmfb_sc and sw_boot come from the sign-off's netlist
 .include hold_dc.inc
 .param u=1
@@ -24,47 +27,19 @@ ii_n 0 oo_n dc 0 ac {u-1}
 .nodeset v(outp)=0.9 v(outn)=0.9 v(oo_p)=0.9 v(oo_n)=0.9
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
+wrdata loop_op.dat v(outp) v(outn) v(vcm) v(xenv.vcmi) v(gn_n) v(gn_p) v(gp_n) v(gp_p) v(oo_n)
++ v(oo_p) v(vb_n) v(vb_nc) v(vb_p) v(vb_pc) v(vb_tail) v(vcmfb) v(vdd) v(vref_n) v(vref_p)
++ v(xin_n) v(xin_p) v(xota.xbn.cmc) v(xota.xbn.cmd) v(xota.xbn.fn) v(xota.xbn.fp)
++ v(xota.xbn.tc) v(xota.xbn.tn) v(xota.xbn.tq) v(xota.xbn.un) v(xota.xbn.up) v(xota.xbp.cmc)
++ v(xota.xbp.cmd) v(xota.xbp.fn) v(xota.xbp.fp) v(xota.xbp.tc) v(xota.xbp.tn) v(xota.xbp.tq)
++ v(xota.xbp.wn) v(xota.xbp.wp) v(xota.xmain.tail) v(xota.xn_n) v(xota.xn_p) v(xota.xp_n)
++ v(xota.xp_p)
 let cm_in_mv = 1000 * ((v(xin_p) + v(xin_n)) / 2 - v(xenv.vcmi))
-let cm_out_mv = 100 * ((v(outp) + v(outn)) / 2 - v(vcm))
-let m_in = abs(@m.xota.xmain.xm1p1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmain.xm1p1.msky130_fd_pr__nfet_01v8[vdsat])
-let m_nc = abs(@m.xota.xmain.xm3p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmain.xm3p.msky130_fd_pr__nfet_01v8[vdsat])
-let m_pc = abs(@m.xota.xmain.xm5p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmain.xm5p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m_pl = abs(@m.xota.xmain.xm7p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xmain.xm7p.msky130_fd_pr__pfet_01v8[vdsat])
-let m_tl = abs(@m.xota.xmain.xmtf.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmain.xmtf.msky130_fd_pr__nfet_01v8[vdsat])
-let mmin = m_in
-if m_nc < mmin
-  let mmin = m_nc
-end
-if m_pc < mmin
-  let mmin = m_pc
-end
-if m_pl < mmin
-  let mmin = m_pl
-end
-if m_tl < mmin
-  let mmin = m_tl
-end
-let mmin_mv = 1000 * mmin
-let vxn = v(xota.xn_p)
-let vxp = v(xota.xp_p)
-let vtail = v(xota.xmain.tail)
-let vcmi_v = v(xenv.vcmi)
-echo "op: vcmi $&vcmi_v V, tail $&vtail V, xn $&vxn V, xp $&vxp V, input CM $&cm_in_mv mV off vcmi, output CM $&cm_out_mv mV off VCM"
-echo "op: Vds - Vdsat of input, NMOS cascode, PMOS cascode, PMOS load, tail: $&m_in $&m_nc $&m_pc $&m_pl $&m_tl V"
-let okop = 1
-if mmin <= 0
-  let okop = 0
-  echo "no figure: a stacked device is out of saturation (least Vds - Vdsat $&mmin_mv mV)"
-end
-if abs(cm_out_mv) > 1
-  let okop = 0
-  echo "no figure: the output CM is $&cm_out_mv mV off VCM at the operating point"
-end
-if abs(cm_in_mv) > 1
-  let okop = 0
-  echo "no figure: the OTA input CM is $&cm_in_mv mV off vcmi at the operating point"
-end
+let cm_out_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+echo "op: vcmi $&v(xenv.vcmi) V, tail $&v(xota.xmain.tail) V, xn $&v(xota.xn_p) V, xp $&v(xota.xp_p) V, input CM $&cm_in_mv mV off vcmi, output CM $&cm_out_mv mV off VCM"
 alterparam u=1
 reset
 ac dec 40 1k 10g
@@ -75,18 +50,6 @@ let vx1 = (ac1.v(oo_p) - ac1.v(oo_n)) / 2
 let ix1 = (ac1.i(vi_p) - ac1.i(vi_n)) / 2
 let vx2 = (v(oo_p) - v(oo_n)) / 2
 let ix2 = (i(vi_p) - i(vi_n)) / 2
-let tl = -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
-let tdb = db(tl)
-let tph = 180 / pi * cph(tl)
-meas ac fc when tdb=0 fall=1
-meas ac phc find tph at=fc
-let t0_db = tdb[0]
-let pm = 180 + phc
-let fc_mhz = fc / 1e6
-echo "loop gain at 1 kHz: $&t0_db dB"
-if op1.okop > 0
-  echo "pm_deg = $&pm"
-  echo "f_c_mhz = $&fc_mhz"
-end
+wrdata loop.dat vx1 ix1 vx2 ix2
 .endc
 .end

@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+"""Post script of the boost and loop benches: loop gains by Tian's double injection.
+
+boost (benches/boost.sp): for each booster loop (n, p), from the wrdata records of its run
+folder ($SIGNOFF_DIR, else the current folder):
+
+    T(s)      Tian's return ratio from the voltage run (Vv, Iv) and the current run (Vc, Ic):
+              T = -1/(1 - 1/(2 (Iv Vc - Vv Ic) + Vv + Ic)), V and I the half-differences of the
+              gate-side node voltages and probe currents
+    T_null(s) the same with the main output nulled (Middlebrook's null double injection): each
+              run's quantities minus the G run's, scaled so that vod = 0:
+              x_null = x_run - (vod_run/vod_G) x_G
+    G(s)      vod/vid of the G run; f_u where |G| falls through 1
+
+By the extra-element theorem, G = G_0 (1 + T_null)/(1 + T), G_0 free of this booster's loop:
+the doublet this booster puts into G has its pole at the root of 1 + T and its zero at the
+root of 1 + T_null, each the root nearest the crossover of its own loop gain (roots from a
+rational fit, python/pzfit.py). Printed figures:
+
+    pm_n_deg, pm_p_deg         180 + phase(T) at |T| = 1 (the first fall through 1)
+    f_cn_mhz, f_cp_mhz         the crossover
+    f_ndn_mhz, f_ndp_mhz       T's lowest pole above the crossover (the loop's non-dominant pole)
+    a_bn_db, a_bp_db           |v(b)/v(x)| at the lowest frequency (the booster's DC gain)
+    f_u_mhz                    f_u of G in this bench (1.5 pF a side, as the ac bench)
+(f'_ua = g_ma1/C_La needs the devices' gm and Cgg, which a drawn core does not give: it is
+printed by python/gs_op.py on the schematic.)
+    f_zd_n_mhz, f_pd_n_mhz, gamma_n (and _p)   the own-loop doublet
+    doublet_ratio_n, doublet_ratio_p           f_zd/f_u
+    fit_f_zd_n_mhz ... (and _p)                 the doublet of the rational fit of G nearest to
+                                                the own-loop pole, for comparison
+    margin_main_mv, margin_bn_mv, margin_bp_mv  python/opcheck.py on boost_op.dat
+
+The specification's figures (pm_*_deg) and the doublet figures are withheld when a device of
+ota_core is out of saturation (margin < 0) or the output CM is more than 1 mV off VCM (the DC
+servo did not hold the operating point).
+
+loop (benches/loop.sp): loop.dat holds the two Tian runs at the OTA outputs (vx1, ix1, vx2,
+ix2); loop_op.dat the node voltages. Prints pm_deg and f_c_mhz (withheld as above, and when
+the OTA input CM is more than 1 mV off vcmi) and the margins.
+
+Usage: boost_post.py boost | loop        (exit 1 on a missing or unreadable record)
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import opcheck  # noqa: E402
+import pzfit  # noqa: E402
+
+
+class PostError(RuntimeError):
+    pass
+
+
+def read_complex(path, names):
+    """A wrdata record (scale column, then re/im of each vector) as {name: complex array}."""
+    if not os.path.isfile(path):
+        raise PostError(f"record {path} not found (did the AC run finish?)")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != 1 + 2 * len(names) or data.shape[0] < 20:
+        raise PostError(f"{path}: {data.shape[1]} columns, {data.shape[0]} rows; expected "
+                        f"{1 + 2 * len(names)} columns for {names}")
+    out = {"f": data[:, 0]}
+    for i, n in enumerate(names):
+        out[n] = data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i]
+    if not all(np.all(np.isfinite(v)) for v in out.values()):
+        raise PostError(f"{path} holds values that are not finite")
+    return out
+
+
+def tian(vv, iv, vc, ic):
+    return -1.0 / (1.0 - 1.0 / (2.0 * (iv * vc - vv * ic) + vv + ic))
+
+
+def crossing(f, t):
+    """First frequency where |t| falls through 1 (log interpolation) and the index before it."""
+    mag = np.abs(t)
+    k = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
+    if k.size == 0:
+        raise PostError("the loop gain does not fall through 1 in the band")
+    k = int(k[0])
+    x0, x1 = math.log(f[k]), math.log(f[k + 1])
+    y0, y1 = math.log(mag[k]), math.log(mag[k + 1])
+    return math.exp(x0 - y0 * (x1 - x0) / (y1 - y0)), k
+
+
+def pm_at(f, t, fc):
+    ph = np.unwrap(np.angle(t))
+    ph -= 2 * math.pi * round(ph[0] / (2 * math.pi))
+    return 180.0 + math.degrees(np.interp(math.log(fc), np.log(f), ph))
+
+
+def root_near(roots, w):
+    """The root (left half plane, upper member of a pair) nearest |w| in log magnitude."""
+    cand = [r for r in roots if r.real < 0 and r.imag >= 0]
+    if not cand:
+        raise PostError("no left-half-plane root")
+    return min(cand, key=lambda r: abs(math.log(abs(r) / w)))
+
+
+def band(f, *arrs, fmax=2e10):
+    k = f <= fmax
+    return (f[k],) + tuple(a[k] for a in arrs)
+
+
+def loop_figures(side, g, vrun, crun):
+    """T, T_null and the own-loop doublet of one booster."""
+    vg_key, ig_key = ("vgn", "ign") if side == "n" else ("vgp", "igp")
+    t = tian(vrun["vg"], vrun["ig"], crun["vg"], crun["ig"])
+    kv = vrun["vod"] / g["vod"]
+    kc = crun["vod"] / g["vod"]
+    t0 = tian(vrun["vg"] - kv * g[vg_key], vrun["ig"] - kv * g[ig_key],
+              crun["vg"] - kc * g[vg_key], crun["ig"] - kc * g[ig_key])
+    f = vrun["f"]
+    fc, _ = crossing(f, t)
+    pm = pm_at(f, t, fc)
+    fcz, _ = crossing(f, t0)
+    fb, tb, t0b = band(f, t, t0)
+    mt = pzfit.auto_fit(fb, tb, tol=1e-3)
+    m0 = pzfit.auto_fit(fb, t0b, tol=1e-3)
+    wp = root_near(mt.roots_one_plus(), 2 * math.pi * fc)
+    wz = root_near(m0.roots_one_plus(), 2 * math.pi * fcz)
+    above = [p for p in mt.poles if abs(p) > 2 * math.pi * fc and p.imag >= 0]
+    f_nd = min(abs(p) for p in above) / (2 * math.pi) if above else math.nan
+    a_db = 20 * math.log10(abs(vrun["ab"][0]))
+    return {"t": t, "t0": t0, "f": f, "fc": fc, "pm": pm, "fcz": fcz, "f_nd": f_nd,
+            "f_pd": abs(wp) / (2 * math.pi), "f_zd": abs(wz) / (2 * math.pi),
+            "pole": wp, "zero": wz, "a_db": a_db, "fit_err": (mt.err, m0.err),
+            "t_dc_db": 20 * math.log10(abs(t[0]))}
+
+
+def op_state(deck, op_file, tag=""):
+    """(valid, least margins {group: mV}, reasons) of an operating point."""
+    volts = opcheck.load_nodes(op_file)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise PostError("SIGNOFF_CORNER is not set")
+    key = opcheck.corner_table_key(corner)
+    rows, least = opcheck.margins(opcheck.devices(deck), volts, key)
+    opcheck.report(rows, least, tag)
+    reasons = []
+    for g, r in least.items():
+        if r["margin"] < 0:
+            reasons.append(f"{r['name']} out of saturation ({1000 * r['margin']:.1f} mV)")
+    return volts, {g: 1000 * r["margin"] for g, r in least.items()}, reasons
+
+
+def run_deck(folder, fallback):
+    run = os.path.join(folder, "run.sp")
+    return run if os.path.isfile(run) else fallback
+
+
+def post_boost(folder):
+    deck = run_deck(folder, os.path.join(opcheck.ROOT, "benches", "boost.sp"))
+    volts, margins, reasons = op_state(deck, os.path.join(folder, "boost_op.dat"))
+    vocm = 0.5 * (volts["outp"] + volts["outn"])
+    if abs(vocm - volts["vcm"]) > 1e-3:
+        reasons.append(f"output CM {1000 * (vocm - volts['vcm']):.2f} mV off VCM")
+    for g, m in margins.items():
+        print(f"margin_{g}_mv = {m:.2f}")
+    g = read_complex(os.path.join(folder, "boost_g.dat"), ["vod", "vid", "vgn", "ign", "vgp", "igp"])
+    gain = g["vod"] / g["vid"]
+    f_u, _ = crossing(g["f"], gain)
+    fb, gb = band(g["f"], gain)
+    mg = pzfit.auto_fit(fb, gb, tol=1e-4)
+    dbl = pzfit.doublets(mg, 0.2 * f_u, 20 * f_u)
+    print(f"G: f_u {f_u / 1e6:.2f} MHz; rational fit order {len(mg.poles)}, RMS error {mg.err:.2g}; "
+          "doublets (f_pd, f_zd MHz, gamma): "
+          + ", ".join(f"({d['f_pd'] / 1e6:.1f}, {d['f_zd'] / 1e6:.1f}, {d['gamma']:.3f})" for d in dbl))
+    out = {}
+    for side in ("n", "p"):
+        v = read_complex(os.path.join(folder, f"boost_{side}v.dat"), ["vod", "vg", "ig", "ab"])
+        c = read_complex(os.path.join(folder, f"boost_{side}i.dat"), ["vod", "vg", "ig", "ab"])
+        if not (np.allclose(v["f"], g["f"]) and np.allclose(c["f"], g["f"])):
+            raise PostError("the AC runs do not share one frequency grid")
+        r = loop_figures(side, g, v, c)
+        out[side] = r
+        name = "boost_n" if side == "n" else "boost_p"
+        print(f"{name} loop: T(DC) {r['t_dc_db']:.1f} dB, crossover {r['fc'] / 1e6:.1f} MHz, "
+              f"null loop crossover {r['fcz'] / 1e6:.1f} MHz; fit errors {r['fit_err'][0]:.2g}, "
+              f"{r['fit_err'][1]:.2g}")
+        print(f"{name} own-loop doublet: pole {r['pole'] / (2 * math.pi * 1e6):.4g} MHz, zero "
+              f"{r['zero'] / (2 * math.pi * 1e6):.4g} MHz (roots of 1 + T, 1 + T_null)")
+    if reasons:
+        print("no figures but the margins: " + "; ".join(reasons))
+        return 0
+    print(f"f_u_mhz = {f_u / 1e6:.3f}")
+    for side, r in out.items():
+        print(f"a_b{side}_db = {r['a_db']:.3f}")
+        print(f"pm_{side}_deg = {r['pm']:.3f}")
+        print(f"f_c{side}_mhz = {r['fc'] / 1e6:.3f}")
+        if math.isfinite(r["f_nd"]):
+            print(f"f_nd{side}_mhz = {r['f_nd'] / 1e6:.3f}")
+        print(f"f_zd_{side}_mhz = {r['f_zd'] / 1e6:.3f}")
+        print(f"f_pd_{side}_mhz = {r['f_pd'] / 1e6:.3f}")
+        print(f"gamma_{side} = {r['f_zd'] / r['f_pd']:.4f}")
+        print(f"doublet_ratio_{side} = {r['f_zd'] / f_u:.4f}")
+        if dbl:
+            d = min(dbl, key=lambda d: abs(math.log(d["f_pd"] / r["f_pd"])))
+            print(f"fit_f_zd_{side}_mhz = {d['f_zd'] / 1e6:.3f}")
+            print(f"fit_f_pd_{side}_mhz = {d['f_pd'] / 1e6:.3f}")
+            print(f"fit_gamma_{side} = {d['gamma']:.4f}")
+    return 0
+
+
+def post_loop(folder):
+    deck = run_deck(folder, os.path.join(opcheck.ROOT, "benches", "loop.sp"))
+    volts, margins, reasons = op_state(deck, os.path.join(folder, "loop_op.dat"))
+    for g, m in margins.items():
+        print(f"margin_{g}_mv = {m:.2f}")
+    vocm = 0.5 * (volts["outp"] + volts["outn"])
+    vicm = 0.5 * (volts["xin_p"] + volts["xin_n"])
+    if abs(vocm - volts["vcm"]) > 1e-3:
+        reasons.append(f"output CM {1000 * (vocm - volts['vcm']):.2f} mV off VCM")
+    if abs(vicm - volts["xenv.vcmi"]) > 1e-3:
+        reasons.append(f"OTA input CM {1000 * (vicm - volts['xenv.vcmi']):.2f} mV off vcmi")
+    r = read_complex(os.path.join(folder, "loop.dat"), ["vx1", "ix1", "vx2", "ix2"])
+    # Tian at the OTA outputs: x = OTA output side of the probe; run 1 voltage, run 2 current
+    t = -1.0 / (1.0 - 1.0 / (2.0 * (r["ix1"] * r["vx2"] - r["vx1"] * r["ix2"]) + r["vx1"] + r["ix2"]))
+    fc, _ = crossing(r["f"], t)
+    pm = pm_at(r["f"], t, fc)
+    print(f"loop gain at {r['f'][0]:.3g} Hz: {20 * math.log10(abs(t[0])):.2f} dB")
+    if reasons:
+        print("no pm_deg: " + "; ".join(reasons))
+        return 0
+    print(f"pm_deg = {pm:.3f}")
+    print(f"f_c_mhz = {fc / 1e6:.3f}")
+    return 0
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("boost", "loop"):
+        print("usage: boost_post.py boost | loop", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        return post_boost(folder) if argv[1] == "boost" else post_loop(folder)
+    except (PostError, opcheck.OpCheckError, pzfit.FitError) as e:
+        print(f"boost_post: {e}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
