@@ -17,11 +17,15 @@ the doublet this booster puts into G has its pole at the root of 1 + T and its z
 root of 1 + T_null, each the root nearest the crossover of its own loop gain (roots from a
 rational fit, python/pzfit.py). Printed figures:
 
-    pm_n_deg, pm_p_deg         180 + phase(T) at |T| = 1 (the first fall through 1)
-    f_cn_mhz, f_cp_mhz         the crossover
+    pm_n_deg, pm_p_deg         180 + phase(T) at the crossover
+    f_cn_mhz, f_cp_mhz         the crossover: the last frequency (up to 20 GHz) where |T|
+                               falls through 1, never the first fall of a gain that dips
+                               below 1 and recovers (a line names every crossing when there
+                               are more than one)
     f_ndn_mhz, f_ndp_mhz       T's lowest pole above the crossover (the loop's non-dominant pole)
     a_bn_db, a_bp_db           |v(b)/v(x)| at the lowest frequency (the booster's DC gain)
-    f_u_mhz                    f_u of G in this bench (1.5 pF a side, as the ac bench)
+    f_u_mhz                    f_u of G in this bench (1.5 pF a side, as the ac bench), its
+                               last fall through 1
 (f'_ua = g_ma1/C_La needs the devices' gm and Cgg, which a drawn core does not give: it is
 printed by python/gs_op.py on the schematic.)
     f_zd_n_mhz, f_pd_n_mhz, gamma_n (and _p)   the own-loop doublet
@@ -29,14 +33,21 @@ printed by python/gs_op.py on the schematic.)
     fit_f_zd_n_mhz ... (and _p)                 the doublet of the rational fit of G nearest to
                                                 the own-loop pole, for comparison
     margin_main_mv, margin_bn_mv, margin_bp_mv  python/opcheck.py on boost_op.dat
+    ocm_mv                                      output CM - VCM at the operating point
 
-The specification's figures (pm_*_deg) and the doublet figures are withheld when a device of
-ota_core is out of saturation (margin < 0) or the output CM is more than 1 mV off VCM (the DC
-servo did not hold the operating point).
+The saturation margins are figures of their own and withhold nothing: with a device out of
+saturation the margin rows fail and pm_*_deg, the doublets and f_u are printed as measured.
+Only a void operating point withholds them: the output CM more than 1 mV off VCM (the bench's
+DC-only CM servo did not hold). A crossover that cannot be found is an error (exit 1); a
+rational fit that misses its tolerance is a failed measure: the figures taken from it (f_nd*,
+the own-loop doublet and its doublet_ratio_*, fit_*) are left out and the reason printed, so
+their rows stand unmeasured, while pm_*_deg, f_c*_mhz and the margins are still printed.
 
 loop (benches/loop.sp): loop.dat holds the two Tian runs at the OTA outputs (vx1, ix1, vx2,
-ix2); loop_op.dat the node voltages. Prints pm_deg and f_c_mhz (withheld as above, and when
-the OTA input CM is more than 1 mV off vcmi) and the margins.
+ix2); loop_op.dat the node voltages. Prints pm_deg and f_c_mhz (the last fall through 1), the
+margins, ocm_mv and icm_mv (the OTA input CM - vcmi). pm_deg and f_c_mhz are withheld only when
+the bench's own DC set-up did not hold: the output CM more than 1 mV off VCM (the CM servo) or
+the input CM more than 1 mV off vcmi (the 1 GH DC paths).
 
 Usage: boost_post.py boost | loop        (exit 1 on a missing or unreadable record)
 """
@@ -75,16 +86,34 @@ def tian(vv, iv, vc, ic):
     return -1.0 / (1.0 - 1.0 / (2.0 * (iv * vc - vv * ic) + vv + ic))
 
 
-def crossing(f, t):
-    """First frequency where |t| falls through 1 (log interpolation) and the index before it."""
-    mag = np.abs(t)
-    k = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
-    if k.size == 0:
+FIT_FMAX = 2e10       # top of the band that the crossings and the rational fits read [Hz]
+LOOP_FMAX = 1e10      # top of the loop gains' fits: above 10 GHz T_null (a difference of two
+                      # runs) carried 1 % of numerical error at ss_cold, and no order up to 14
+                      # met 1e-3 there; the roots sought lie near 0.1-0.3 GHz
+
+
+def crossings(f, t, fmax=FIT_FMAX):
+    """Every frequency in f <= fmax where |t| falls through 1 (log interpolation), lowest
+    first."""
+    k = f <= fmax
+    f, mag = f[k], np.abs(t[k])
+    out = []
+    for i in np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]:
+        x0, x1 = math.log(f[i]), math.log(f[i + 1])
+        y0, y1 = math.log(mag[i]), math.log(mag[i + 1])
+        out.append(math.exp(x0 - y0 * (x1 - x0) / (y1 - y0)))
+    return out
+
+
+def crossing(f, t, fmax=FIT_FMAX):
+    """The crossover: the last frequency in f <= fmax where |t| falls through 1, and the number
+    of downward crossings. A loop gain that dips below 1 and recovers (at ff_hot the first
+    crossing of a booster loop sat in such a dip, at a phase of -24 deg) is not read at its
+    dip."""
+    c = crossings(f, t, fmax)
+    if not c:
         raise PostError("the loop gain does not fall through 1 in the band")
-    k = int(k[0])
-    x0, x1 = math.log(f[k]), math.log(f[k + 1])
-    y0, y1 = math.log(mag[k]), math.log(mag[k + 1])
-    return math.exp(x0 - y0 * (x1 - x0) / (y1 - y0)), k
+    return c[-1], len(c)
 
 
 def pm_at(f, t, fc):
@@ -101,7 +130,7 @@ def root_near(roots, w):
     return min(cand, key=lambda r: abs(math.log(abs(r) / w)))
 
 
-def band(f, *arrs, fmax=2e10):
+def band(f, *arrs, fmax=FIT_FMAX):
     k = f <= fmax
     return (f[k],) + tuple(a[k] for a in arrs)
 
@@ -116,24 +145,31 @@ def loop_figures(side, g, vrun, crun):
               crun["vg"] - kc * g[vg_key], crun["ig"] - kc * g[ig_key])
     f = vrun["f"]
     fc, _ = crossing(f, t)
+    all_fc = crossings(f, t)
     pm = pm_at(f, t, fc)
     fcz, _ = crossing(f, t0)
-    fb, tb, t0b = band(f, t, t0)
-    mt = pzfit.auto_fit(fb, tb, tol=1e-3)
-    m0 = pzfit.auto_fit(fb, t0b, tol=1e-3)
-    wp = root_near(mt.roots_one_plus(), 2 * math.pi * fc)
-    wz = root_near(m0.roots_one_plus(), 2 * math.pi * fcz)
-    above = [p for p in mt.poles if abs(p) > 2 * math.pi * fc and p.imag >= 0]
-    f_nd = min(abs(p) for p in above) / (2 * math.pi) if above else math.nan
     a_db = 20 * math.log10(abs(vrun["ab"][0]))
-    return {"t": t, "t0": t0, "f": f, "fc": fc, "pm": pm, "fcz": fcz, "f_nd": f_nd,
-            "f_pd": abs(wp) / (2 * math.pi), "f_zd": abs(wz) / (2 * math.pi),
-            "pole": wp, "zero": wz, "a_db": a_db, "fit_err": (mt.err, m0.err),
-            "t_dc_db": 20 * math.log10(abs(t[0]))}
+    out = {"t": t, "t0": t0, "f": f, "fc": fc, "all_fc": all_fc, "pm": pm, "fcz": fcz,
+           "a_db": a_db, "t_dc_db": 20 * math.log10(abs(t[0])), "fit_fail": None}
+    fb, tb, t0b = band(f, t, t0, fmax=LOOP_FMAX)
+    try:
+        mt = pzfit.auto_fit(fb, tb, tol=1e-3)
+        m0 = pzfit.auto_fit(fb, t0b, tol=1e-3)
+        wp = root_near(mt.roots_one_plus(), 2 * math.pi * fc)
+        wz = root_near(m0.roots_one_plus(), 2 * math.pi * fcz)
+    except (pzfit.FitError, PostError) as e:
+        # a failed measure: the fit's figures (f_nd, the own-loop doublet) are not printed
+        out["fit_fail"] = str(e)
+        return out
+    above = [p for p in mt.poles if abs(p) > 2 * math.pi * fc and p.imag >= 0]
+    out.update(f_nd=min(abs(p) for p in above) / (2 * math.pi) if above else math.nan,
+               f_pd=abs(wp) / (2 * math.pi), f_zd=abs(wz) / (2 * math.pi), pole=wp, zero=wz,
+               fit_err=(mt.err, m0.err))
+    return out
 
 
 def op_state(deck, op_file, tag=""):
-    """(valid, least margins {group: mV}, reasons) of an operating point."""
+    """Node voltages and the least margin of each group [mV] of an operating point."""
     volts = opcheck.load_nodes(op_file)
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
@@ -141,11 +177,11 @@ def op_state(deck, op_file, tag=""):
     key = opcheck.corner_table_key(corner)
     rows, least = opcheck.margins(opcheck.devices(deck), volts, key)
     opcheck.report(rows, least, tag)
-    reasons = []
     for g, r in least.items():
         if r["margin"] < 0:
-            reasons.append(f"{r['name']} out of saturation ({1000 * r['margin']:.1f} mV)")
-    return volts, {g: 1000 * r["margin"] for g, r in least.items()}, reasons
+            print(f"{r['name']} out of saturation ({1000 * r['margin']:.1f} mV): the margin row "
+                  "fails; the other figures are printed as measured")
+    return volts, {g: 1000 * r["margin"] for g, r in least.items()}
 
 
 def run_deck(folder, fallback):
@@ -153,23 +189,34 @@ def run_deck(folder, fallback):
     return run if os.path.isfile(run) else fallback
 
 
+def cm_void(volts, reasons):
+    """Output CM - VCM [mV], printed as ocm_mv; over 1 mV the CM servo did not hold."""
+    ocm = 1000 * (0.5 * (volts["outp"] + volts["outn"]) - volts["vcm"])
+    print(f"ocm_mv = {ocm:.3f}")
+    if abs(ocm) > 1.0:
+        reasons.append(f"output CM {ocm:.2f} mV off VCM (the DC CM servo did not hold)")
+    return reasons
+
+
 def post_boost(folder):
     deck = run_deck(folder, os.path.join(opcheck.ROOT, "benches", "boost.sp"))
-    volts, margins, reasons = op_state(deck, os.path.join(folder, "boost_op.dat"))
-    vocm = 0.5 * (volts["outp"] + volts["outn"])
-    if abs(vocm - volts["vcm"]) > 1e-3:
-        reasons.append(f"output CM {1000 * (vocm - volts['vcm']):.2f} mV off VCM")
+    volts, margins = op_state(deck, os.path.join(folder, "boost_op.dat"))
     for g, m in margins.items():
         print(f"margin_{g}_mv = {m:.2f}")
+    reasons = cm_void(volts, [])
     g = read_complex(os.path.join(folder, "boost_g.dat"), ["vod", "vid", "vgn", "ign", "vgp", "igp"])
     gain = g["vod"] / g["vid"]
-    f_u, _ = crossing(g["f"], gain)
+    f_u, n_u = crossing(g["f"], gain)
     fb, gb = band(g["f"], gain)
-    mg = pzfit.auto_fit(fb, gb, tol=1e-4)
-    dbl = pzfit.doublets(mg, 0.2 * f_u, 20 * f_u)
-    print(f"G: f_u {f_u / 1e6:.2f} MHz; rational fit order {len(mg.poles)}, RMS error {mg.err:.2g}; "
-          "doublets (f_pd, f_zd MHz, gamma): "
-          + ", ".join(f"({d['f_pd'] / 1e6:.1f}, {d['f_zd'] / 1e6:.1f}, {d['gamma']:.3f})" for d in dbl))
+    try:
+        mg = pzfit.auto_fit(fb, gb, tol=1e-4)
+        dbl = pzfit.doublets(mg, 0.2 * f_u, 20 * f_u)
+        print(f"G: f_u {f_u / 1e6:.2f} MHz ({n_u} downward crossing(s)); rational fit order "
+              f"{len(mg.poles)}, RMS error {mg.err:.2g}; doublets (f_pd, f_zd MHz, gamma): "
+              + ", ".join(f"({d['f_pd'] / 1e6:.1f}, {d['f_zd'] / 1e6:.1f}, {d['gamma']:.3f})" for d in dbl))
+    except pzfit.FitError as e:
+        dbl = []
+        print(f"G: f_u {f_u / 1e6:.2f} MHz; the rational fit of G failed ({e}): no fit_* figure")
     out = {}
     for side in ("n", "p"):
         v = read_complex(os.path.join(folder, f"boost_{side}v.dat"), ["vod", "vg", "ig", "ab"])
@@ -180,20 +227,32 @@ def post_boost(folder):
         out[side] = r
         name = "boost_n" if side == "n" else "boost_p"
         print(f"{name} loop: T(DC) {r['t_dc_db']:.1f} dB, crossover {r['fc'] / 1e6:.1f} MHz, "
-              f"null loop crossover {r['fcz'] / 1e6:.1f} MHz; fit errors {r['fit_err'][0]:.2g}, "
-              f"{r['fit_err'][1]:.2g}")
+              f"null loop crossover {r['fcz'] / 1e6:.1f} MHz")
+        if len(r["all_fc"]) > 1:
+            print(f"{name} loop: |T| falls through 1 at " + ", ".join(
+                f"{x / 1e6:.4g}" for x in r["all_fc"]) + " MHz; the crossover is the last")
+        if r["fit_fail"]:
+            print(f"{name} loop: the rational fit of T or T_null failed ({r['fit_fail']}): no "
+                  f"f_nd{side}_mhz and no own-loop doublet figure (f_zd_{side}_mhz, f_pd_{side}_mhz, "
+                  f"gamma_{side}, doublet_ratio_{side})")
+            continue
+        print(f"{name} loop fits: RMS errors {r['fit_err'][0]:.2g} (T), {r['fit_err'][1]:.2g} (T_null)")
         print(f"{name} own-loop doublet: pole {r['pole'] / (2 * math.pi * 1e6):.4g} MHz, zero "
               f"{r['zero'] / (2 * math.pi * 1e6):.4g} MHz (roots of 1 + T, 1 + T_null)")
     if reasons:
-        print("no figures but the margins: " + "; ".join(reasons))
+        print("void operating point, no figure but the margins and ocm_mv: " + "; ".join(reasons))
         return 0
     print(f"f_u_mhz = {f_u / 1e6:.3f}")
     for side, r in out.items():
         print(f"a_b{side}_db = {r['a_db']:.3f}")
         print(f"pm_{side}_deg = {r['pm']:.3f}")
         print(f"f_c{side}_mhz = {r['fc'] / 1e6:.3f}")
+        if r["fit_fail"]:
+            continue
         if math.isfinite(r["f_nd"]):
             print(f"f_nd{side}_mhz = {r['f_nd'] / 1e6:.3f}")
+        else:
+            print(f"boost_{side} loop: no pole of T's fit above the crossover (no f_nd{side}_mhz)")
         print(f"f_zd_{side}_mhz = {r['f_zd'] / 1e6:.3f}")
         print(f"f_pd_{side}_mhz = {r['f_pd'] / 1e6:.3f}")
         print(f"gamma_{side} = {r['f_zd'] / r['f_pd']:.4f}")
@@ -208,23 +267,23 @@ def post_boost(folder):
 
 def post_loop(folder):
     deck = run_deck(folder, os.path.join(opcheck.ROOT, "benches", "loop.sp"))
-    volts, margins, reasons = op_state(deck, os.path.join(folder, "loop_op.dat"))
+    volts, margins = op_state(deck, os.path.join(folder, "loop_op.dat"))
     for g, m in margins.items():
         print(f"margin_{g}_mv = {m:.2f}")
-    vocm = 0.5 * (volts["outp"] + volts["outn"])
-    vicm = 0.5 * (volts["xin_p"] + volts["xin_n"])
-    if abs(vocm - volts["vcm"]) > 1e-3:
-        reasons.append(f"output CM {1000 * (vocm - volts['vcm']):.2f} mV off VCM")
-    if abs(vicm - volts["xenv.vcmi"]) > 1e-3:
-        reasons.append(f"OTA input CM {1000 * (vicm - volts['xenv.vcmi']):.2f} mV off vcmi")
+    reasons = cm_void(volts, [])
+    icm = 1000 * (0.5 * (volts["xin_p"] + volts["xin_n"]) - volts["xenv.vcmi"])
+    print(f"icm_mv = {icm:.3f}")
+    if abs(icm) > 1.0:
+        reasons.append(f"OTA input CM {icm:.2f} mV off vcmi (the 1 GH DC paths did not hold)")
     r = read_complex(os.path.join(folder, "loop.dat"), ["vx1", "ix1", "vx2", "ix2"])
     # Tian at the OTA outputs: x = OTA output side of the probe; run 1 voltage, run 2 current
     t = -1.0 / (1.0 - 1.0 / (2.0 * (r["ix1"] * r["vx2"] - r["vx1"] * r["ix2"]) + r["vx1"] + r["ix2"]))
-    fc, _ = crossing(r["f"], t)
+    fc, n_c = crossing(r["f"], t)
     pm = pm_at(r["f"], t, fc)
-    print(f"loop gain at {r['f'][0]:.3g} Hz: {20 * math.log10(abs(t[0])):.2f} dB")
+    print(f"loop gain at {r['f'][0]:.3g} Hz: {20 * math.log10(abs(t[0])):.2f} dB; "
+          f"{n_c} downward crossing(s) of |T| = 1, the crossover is the last")
     if reasons:
-        print("no pm_deg: " + "; ".join(reasons))
+        print("void operating point, no pm_deg: " + "; ".join(reasons))
         return 0
     print(f"pm_deg = {pm:.3f}")
     print(f"f_c_mhz = {fc / 1e6:.3f}")

@@ -26,7 +26,7 @@ import numpy as np
 
 KIT_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-CORNERS = {"tt_27": ("tt", 27.0), "ss_m40": ("ss", -40.0), "ss_125": ("ss", 125.0),
+CORNERS = {"tt_27": ("tt", 27.0), "tt_125": ("tt", 125.0), "ss_m40": ("ss", -40.0), "ss_125": ("ss", 125.0),
            "ff_m40": ("ff", -40.0), "ff_125": ("ff", 125.0)}
 DEVICES = {"nfet_01v8": (+1, [0.15, 0.25, 0.5, 1.0, 2.0]),
            "pfet_01v8": (-1, [0.15, 0.25, 0.5, 1.0, 2.0]),
