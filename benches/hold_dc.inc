@@ -8,7 +8,7 @@
 * gate held at v(in) + 0.9 VDD by an ideal source: the stand-in for the charged boot
 * capacitor (boosted Vgs 1.58-1.65 V at tt and ss_cold, benches/switches.sp). Sizes follow
 * th_sw and th_flip in ip/th_core.sp (tests/test_netlists.py compares them). A flat copy, not
-* th_sw itself: with th_sw instanced here the noise deck's two-OTA operating point failed to
+* th_sw itself: with th_sw instanced here the noise deck (then with two OTA copies) failed to
 * converge at tt (docs/failures.md).
 * The OTA inputs get their DC path in the deck (1 GH to vcmi, design review O2).
 .subckt th_hold_dc vdd vss inp inn outp outn xin_p xin_n vcmi vcm vbref vcmfb
@@ -49,6 +49,8 @@ bdc_n dcn vss v = v(outp, vss) + v(vcmi, vss) - v(vcm, vss)
 bdc_p dcp vss v = v(outn, vss) + v(vcmi, vss) - v(vcm, vss)
 lin_n xin_n dcn 1G
 lin_p xin_p dcp 1G
-bcm cms vss v = v(vb_cmref, vss) + 100 * ((v(outp, vss) + v(outn, vss)) / 2 - v(vcm, vss))
+* gain 30: at 100 the operating point of the OTA at twice the first cut's impedance level was
+* found by no gmin or source stepping (loop bench, tt); the CM error is then 0.01 mV at tt
+bcm cms vss v = v(vb_cmref, vss) + 30 * ((v(outp, vss) + v(outn, vss)) / 2 - v(vcm, vss))
 lcm cms vcmfb 1G
 .ends th_hold_env

@@ -25,6 +25,15 @@ vi_n oo_n outn dc 0 ac {-u}
 ii_p 0 oo_p dc 0 ac {1-u}
 ii_n 0 oo_n dc 0 ac {u-1}
 .nodeset v(outp)=0.9 v(outn)=0.9 v(oo_p)=0.9 v(oo_n)=0.9
+* starting guesses at the tt levels of the ac bench's operating point: with the DC loops of
+* the hold closed, gmin and source stepping found no operating point from zero bias
+.nodeset v(xin_p)=0.868 v(xin_n)=0.868 v(vcmfb)=0.69 v(gn_p)=1.081 v(gn_n)=1.081 v(gp_p)=1.148
++ v(gp_n)=1.148 v(xota.xn_p)=0.327 v(xota.xn_n)=0.327 v(xota.xp_p)=1.582 v(xota.xp_n)=1.582
++ v(xota.xmain.tail)=0.138 v(xota.xbn.cmc)=0.602 v(xota.xbn.cmd)=0.608 v(xota.xbn.fn)=0.316
++ v(xota.xbn.fp)=0.316 v(xota.xbn.tc)=0.846 v(xota.xbn.tn)=0.789 v(xota.xbn.tq)=1.586
++ v(xota.xbn.un)=1.588 v(xota.xbn.up)=1.588 v(xota.xbp.cmc)=1.253 v(xota.xbp.cmd)=1.271
++ v(xota.xbp.fn)=1.565 v(xota.xbp.fp)=1.565 v(xota.xbp.tc)=0.768 v(xota.xbp.tn)=0.647
++ v(xota.xbp.tq)=0.312 v(xota.xbp.wn)=0.316 v(xota.xbp.wp)=0.316
 .control
 set num_threads=1
 set wr_singlescale

@@ -5,9 +5,9 @@
 *  bn = boost_n outputs, gn = NMOS cascode gates (and C_U); bp = boost_p outputs, gp = PMOS
 *  cascode gates (and C_U). The level above joins bn_p to gn_p etc. by net name; the boost
 *  bench joins them through its probe (design review L4).
-*  C_U = n C_La: boost_n n = 1, 0.10 pF (7 x 7 um); boost_p n = 3, 0.3 pF (12.2 x 12.2 um), raised
-*  from n = 1 for loop phase margin (58, 65 at n = 1.5, 76.5 deg at n = 3 with g_ma1 0.38 mS, tt,
-*  boost bench).
+*  C_U = n C_La, sized with G(s) (python/gs_op.py: the doublet at 1.75-1.8 f_u at tt):
+*  boost_n n = 1.0, 231 fF (10.6 x 10.6 um); boost_p n = 1.8, 400 fF (14 x 14 um). The boost
+*  bench's own loops put them at 1.71-1.83 f_u and 1.60-2.07 f_u over the five corners.
 *  gn_p to xn_n and gn_n to xn_p; gp_p to xp_n and gp_n to xp_p (design review O3).
 .include ota_main.sp
 .include boost_n.sp
@@ -19,6 +19,6 @@ xmain vdd vss inp inn outp outn xn_p xn_n gn_p gn_n xp_p xp_n gp_p gp_n vcmfb vb
 + ota_main
 xbn vdd vss xn_p xn_n bn_p bn_n vref_n vb_p vb_n vb_pc vb_nc boost_n
 xbp vdd vss xp_p xp_n bp_p bp_n vref_p vb_p vb_n vb_pc vb_nc boost_p
-xcun gn_p gn_n xn_p xn_n cu_pair w=7 l=7
-xcup gp_p gp_n xp_p xp_n cu_pair w=12.2 l=12.2
+xcun gn_p gn_n xn_p xn_n cu_pair w=10.6 l=10.6
+xcup gp_p gp_n xp_p xp_n cu_pair w=14 l=14
 .ends ota_core
