@@ -12,6 +12,7 @@ all: test
 
 # Known-answer tests of the FFT and settling code (the README's test command).
 test:
+	$(PY) -m pip install -q -r requirements.txt
 	$(PY) -m pytest -q tests
 
 # gm/ID tables of nfet_01v8 and pfet_01v8 (and the lvt devices) from ngspice sweeps.

@@ -347,12 +347,25 @@ def dvth(device, key, vsb, l_um):
 
 # ---- the check ---------------------------------------------------------------------------
 
+def node_volts(volts, node):
+    """A node's voltage, under its schematic name (xo.xmain.tail) or, on an extracted ota_core,
+    its flattened name (xo.xmain_tail: the extraction joins the inner path with '_')."""
+    if node in volts:
+        return volts[node]
+    parts = node.split(".")
+    for i in range(len(parts) - 1, 0, -1):
+        flat = ".".join(parts[:i]) + "." + "_".join(parts[i:])
+        if flat in volts:
+            return volts[flat]
+    raise KeyError(node)
+
+
 def margins(devs, volts, key):
     """Per-device rows and the least margin of each group [V]."""
     rows = []
     for d in devs:
         try:
-            vd, vg, vs, vb = (volts[d[k]] for k in "dgsb")
+            vd, vg, vs, vb = (node_volts(volts, d[k]) for k in "dgsb")
         except KeyError as e:
             raise OpCheckError(f"node {e.args[0]} of {d['name']} was not written by the bench") from None
         sign = 1.0 if d["type"] == "n" else -1.0
