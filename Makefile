@@ -6,7 +6,7 @@ CORNER  ?= tt
 BENCHES := settle settle_cu0 settle_2n ac loop boost sfdr sfdr_2n noise noise_cu0 offset steps \
            switches stress logic
 
-.PHONY: all test tables plots gs layout signoff lock pending $(BENCHES) clean
+.PHONY: all test tables plots gs layout extract signoff lock pending $(BENCHES) clean
 
 all: test
 
@@ -43,6 +43,12 @@ gs:
 # The drawn ota_core (gdstk, sizes from ip/, placement from layout/ota_core_place.toml).
 layout:
 	$(PY) layout/ota_core.py
+
+# Its extraction for simulation: Magic's netlist (signoff extract), parallel fingers merged
+# into m copies (layout/merge_fingers.py); signoff/th.toml simulates this file.
+extract: layout
+	$(SIGNOFF) extract $(CONFIG) ota_core
+	$(PY) layout/merge_fingers.py build/extracted/ota_core.spice build/extracted/ota_core_sim.spice
 
 # One bench at one corner while designing: make settle CORNER=ss_hot
 $(BENCHES):

@@ -87,9 +87,10 @@ def tian(vv, iv, vc, ic):
 
 
 FIT_FMAX = 2e10       # top of the band that the crossings and the rational fits read [Hz]
-LOOP_FMAX = 1e10      # top of the loop gains' fits: above 10 GHz T_null (a difference of two
-                      # runs) carried 1 % of numerical error at ss_cold, and no order up to 14
-                      # met 1e-3 there; the roots sought lie near 0.1-0.3 GHz
+LOOP_FMAX = 5e9       # top of the loop gains' fits: above 10 GHz T_null (a difference of two
+                      # runs) carried 1 % of numerical error at ss_cold, and on the extracted core
+                      # at ff_hot no order up to 14 met 1e-3 up to 10 GHz (best 2.05e-3); the
+                      # roots sought lie near 0.1-0.3 GHz, 17x under the top
 
 
 def crossings(f, t, fmax=FIT_FMAX):
