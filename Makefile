@@ -25,7 +25,7 @@ tables:
 plots:
 	$(PY) python/plot_settle.py build/signoff/th/spec/settle/tt/settle.dat docs/settle_tt.png \
 	  "settle bench at tt (signoff run signoff/th.toml): 0.8 V step, 14 warm-up frames"
-	$(PY) python/plot_gs.py build/signoff/th/spec/ac/tt docs/gs_tt.png --corner tt
+	$(PY) python/plot_gs.py build/signoff/th/spec/ac/tt docs/gs_tt.png --corner tt --run "signoff run signoff/th.toml"
 	$(PY) layout/ota_core.py && $(PY) layout/plot_ota_core.py build/gds/ota_core.gds docs/ota_core_layout.png
 
 # G(s) of ota_core from the schematic's operating point at a corner, beside the ac bench's fit
@@ -44,10 +44,11 @@ gs:
 layout:
 	$(PY) layout/ota_core.py
 
-# Its extraction for simulation: Magic's netlist (signoff extract), parallel fingers merged
+# Its extraction for simulation: Magic's netlist (signoff extract of the core's own configuration,
+# as its DRC, LVS and extraction are signed off there), parallel fingers merged
 # into m copies (layout/merge_fingers.py); signoff/th.toml simulates this file.
 extract: layout
-	$(SIGNOFF) extract $(CONFIG) ota_core
+	$(SIGNOFF) extract signoff/ota_core.toml ota_core
 	$(PY) layout/merge_fingers.py build/extracted/ota_core.spice build/extracted/ota_core_sim.spice
 
 # One bench at one corner while designing: make settle CORNER=ss_hot
