@@ -3,7 +3,7 @@
 * (Cs/Cs = 1). The sigma over the mismatch samples is the offset row (reported only).
 .include ../ip/th_core.sp
 .param amp=0
-.param nw=14
+.param nw=20
 .include settle_src.inc
 .include wires.inc
 xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 rst th_core
@@ -13,7 +13,7 @@ set num_threads=1
 * well under 10 uV; at the sign-off's 1e-4 the CM moved 8 uV from hold to hold by numerics alone
 option reltol=1e-5
 save v(outp) v(outn) v(vcm) v(p2) v(vdd)
-tran 0.1n 3612.5n 0 0.097n
+tran 0.1n 4812.5n 0 0.097n
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn)) / 2 - v(vcm)
 let vp2 = v(p2)

@@ -1,30 +1,32 @@
-* settle_2n: the settle bench run twice in one deck, with N = 14 and with 2N = 28 warm-up frames
+* settle_2n: the settle bench run twice in one deck, with N = 20 and with 2N = 40 warm-up frames
 * (design review L2): the two settle_ns must agree within 0.5 ns. The post script
 * (python/settle_post.py settle_2n) prints settle_ns of the 2N run, settle_n_ns of the N run
 * and dsettle_ns = |settle_ns - settle_n_ns|, each only from a converged warm-up, and cm_mv.
 .include ../ip/th_core.sp
 .param amp=0.4
-.param nw=14
+.param nw=20
 .include settle_src.inc
 .include wires.inc
 xdut vdd 0 inp inn outp outn vcm iref p1 p1e p2 rst th_core
 .control
 set num_threads=1
-* reltol 1e-5: the warm-up's 10 uV test on the output CM (about 0.9 V) needs node errors
+* reltol 1e-5 (set again after each reset, so that every run has it): the warm-up's
+* 10 uV test on the output CM (about 0.9 V) needs node errors
 * well under 10 uV; at the sign-off's 1e-4 the CM moved 8 uV from hold to hold by numerics alone
 option reltol=1e-5
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vcm) v(p2) v(vdd)
-tran 0.1n 3612.5n 0 0.097n
+tran 0.1n 4812.5n 0 0.097n
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn)) / 2 - v(vcm)
 let vp2 = v(p2)
 let vdd = v(vdd)
 wrdata settle_n.dat vod voc vp2 vdd
-alterparam nw = 28
+alterparam nw = 40
 reset
-tran 0.1n 6412.5n 0 0.097n
+option reltol=1e-5
+tran 0.1n 8812.5n 0 0.097n
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn)) / 2 - v(vcm)
 let vp2 = v(p2)

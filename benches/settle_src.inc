@@ -6,7 +6,8 @@
 * falls (sample), tick 17 p1 falls, tick 18 p2 rises (hold, 14 ticks). rst is high to 150 ns;
 * frames start at 200 ns. Frames k = 0..nw-1 are warm-up (nw even, a .param of the deck);
 * frame nw is measured: its p2 rises at 312.5 ns + nw x 200 ns and stays high for 500 ns (the
-* record ends 500 ns later); its input sign is +. nw = 14: the measured p2 rises at 3112.5 ns.
+* record ends 500 ns later); its input sign is +. nw = 20: the measured p2 rises at 4312.5 ns. Twenty frames: a mismatch
+* sample whose output CM starts 70 mV off VCM still moved 47 uV a hold after fourteen.
 * Edges are 200 ps. {amp} is the input amplitude a side (0.4 V: a 0.8 V differential step).
 * The decks run tran with a 0.097 ns maximum step, not commensurate with these edges: a 0.1 ns
 * step stopped one run with "Timestep too small" (docs/failures.md).

@@ -13,7 +13,7 @@
 *  vref_p   xp level for boost_p: VDD - (Vdsat of the loads + margin), 1.58 V at tt
 * Each level is the middle node of a self-cascode (a triode device under a replica of the
 * device it serves, same gate), so it follows the overdrive of that device with temperature
-* and process (design review B3). Every replica current source is cascoded and sits at the
+* and process. Every replica current source is cascoded and sits at the
 * Vds of the device it copies. Supply 70 uA plus the 10 uA reference (tt).
 .subckt bias vdd vss iref vcmi vref_n vref_p vb_tail vb_p vb_n vb_pc vb_nc vb_cmref
 * reference input: self-cascode NMOS mirror, gate nref (iref joined to nref)

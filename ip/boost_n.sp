@@ -3,7 +3,7 @@
 * Ports: vdd vss in_p in_n out_p out_n vref vb_p vb_n vb_pc vb_nc
 *  in = xn (0.33 V at tt), out drives gn (1.08 V at tt). in_p rising makes out_p fall (its
 *  input device carries less, the fold sink takes more through the cascode): gn_p falls when
-*  xn_p rises (design review O3). The CM control compares the input CM with vref and sets
+*  xn_p rises. The CM control compares the input CM with vref and sets
 *  part of the fold sinks: an xn CM rise adds sink current and lowers gn, which lowers xn.
 *  Bias densities shared with bias: PMOS sources on vb_p 0.75 um/uA (L 0.5), PMOS cascodes on
 *  vb_pc 0.76 um/uA (L 0.5), NMOS sinks on vb_n 0.22 um/uA (L 1), NMOS cascodes on vb_nc

@@ -1,9 +1,10 @@
 * cmfb_sc: switched-capacitor common-mode feedback of the main OTA, sky130 1.8 V devices.
 * Ports: vdd vss outp outn vcm vbref vcmfb p1 p1b p2 p2b rst.
-* Cc (200 fF MIM) from outp and from outn to vcmfb senses the output CM continuously:
-* vcmfb = (v(outp) + v(outn))/2 - V(Cc). Cs (200 fF, = Cc) is charged to vcm - vbref in p2
+* Cc (400 fF MIM) from outp and from outn to vcmfb senses the output CM continuously:
+* vcmfb = (v(outp) + v(outn))/2 - V(Cc). Cs (400 fF, = Cc) is charged to vcm - vbref in p2
 * (and under rst) and put across Cc in p1, so V(Cc) moves toward vcm - vbref by
-* Cs/(Cs + Cc) = 0.5 of the error per cycle. In steady state V(Cc) = vcm - vbref and the
+* Cs/(Cs + Cc) = 0.5 of the error per cycle, less the share of the tail gate (Cgg about 120 fF
+* on vcmfb; at 200 fF the CM of a mismatched sample still moved 16-48 uV a cycle after 14). In steady state V(Cc) = vcm - vbref and the
 * output CM is vcm + (vcmfb - vbref): vbref is the tail gate voltage the OTA needs at the
 * nominal current, and any difference between the two appears 1:1 as output CM error.
 * p1 (track/reset) refreshes Cc, so no CMFB charge moves onto the outputs during the hold.
@@ -13,7 +14,7 @@
 * leaves |Vgs| = 0.8 V on each side: both lvt devices conduct. benches/switches.sp gives
 * Ron <= 15.6 kohm (output side), 11.7 kohm (vbref side), 21 kohm (rst) over 0.4-1.4 V
 * at ss_cold (vbref side at wp 2.5 um; 8.4 kohm at tt with the 1.05 um used now); p1 and p2 settle through
-* (R_a + R_b) Cs, about 6-8 ns at ss_cold with Cs = 200 fF, to 2e-5 of vcm - vbref (a few uV)
+* (R_a + R_b) Cs, about 12-16 ns at ss_cold with Cs = 400 fF, to 2e-5 of vcm - vbref (a few uV)
 * in their 87-100 ns. The rst gates precharge 1 pF outputs with tau = 21 ns (reset is long).
 
 * transmission gate: nfet_01v8_lvt + pfet_01v8_lvt, l = 0.35 (lvt minimum);
@@ -28,21 +29,21 @@ xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf=1 ad={0.29*wp} as={0
 .ends cmfb_sc_tg
 
 .subckt cmfb_sc vdd vss outp outn vcm vbref vcmfb p1 p1b p2 p2b rst
-* sensing capacitors Cc = 200 fF: w = l = sqrt(200/2) - 0.15 = 9.85 um (top plate on the
+* sensing capacitors Cc = 400 fF: w = l = sqrt(400/2) - 0.15 = 13.99 um (top plate on the
 * output side, the metal3 plate on vcmfb)
-xccp outp vcmfb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xccn outn vcmfb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-* switched capacitors Cs = 200 fF (= Cc): w = l = sqrt(200/2) - 0.15 = 9.85 um; plate a faces
+xccp outp vcmfb sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xccn outn vcmfb sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+* switched capacitors Cs = 400 fF (= Cc): w = l = sqrt(400/2) - 0.15 = 13.99 um; plate a faces
 * the output (or vcm), plate b faces vcmfb (or vbref). Cs loads the outputs only in p1 (track,
 * outputs shorted), so its size costs the hold nothing; Cs = Cc halves the CM error a cycle
 * (0.5 against 0.8 with Cs = Cc/4) and divides the charge its gates leave by four: in th_core at
-* tt the steady CM error fell from -4.5 mV (Cs 50 fF) to -1.9 mV (scratch build/work/me/cm)
-xcsp ap bp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcsn an bn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* tt the steady CM error fell from -4.5 mV (Cs 50 fF) to -1.9 mV
+xcsp ap bp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcsn an bn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 
 * vcmfb/vbref-side gates: PMOS 1.05 um against the 0.42 um NMOS, so that their charges cancel
 * at vcmfb = 0.69 V (th_core at tt: steady CM error +0.34 mV at 0.84 um, -0.27 mV at 1.26 um,
-* -0.79 mV at 1.68 um, -1.9 mV at 2.5 um; scratch build/work/me/cm)
+* -0.79 mV at 1.68 um, -1.9 mV at 2.5 um)
 * p1: Cs across Cc
 xs1ap vdd vss ap outp p1 p1b cmfb_sc_tg wn=0.42 wp=1.26
 xs1bp vdd vss bp vcmfb p1 p1b cmfb_sc_tg wn=0.42 wp=1.05

@@ -4,11 +4,11 @@
 *        vb_tail vb_p vb_n vb_pc vb_nc
 *  bn = boost_n outputs, gn = NMOS cascode gates (and C_U); bp = boost_p outputs, gp = PMOS
 *  cascode gates (and C_U). The level above joins bn_p to gn_p etc. by net name; the boost
-*  bench joins them through its probe (design review L4).
+*  bench joins them through its probe.
 *  C_U = n C_La, sized with G(s) (python/gs_op.py: the doublet at 1.75-1.8 f_u at tt):
 *  boost_n n = 1.0, 231 fF (10.6 x 10.6 um); boost_p n = 1.8, 400 fF (14 x 14 um). The boost
 *  bench's own loops put them at 1.71-1.83 f_u and 1.60-2.07 f_u over the five corners.
-*  gn_p to xn_n and gn_n to xn_p; gp_p to xp_n and gp_n to xp_p (design review O3).
+*  gn_p to xn_n and gn_n to xn_p; gp_p to xp_n and gp_n to xp_p.
 .include ota_main.sp
 .include boost_n.sp
 .include boost_p.sp

@@ -7,7 +7,7 @@
 * settles from 0 V differential to the held input. Cs_p's top plate is the OTA's inverting
 * input xin_n and it flips onto outp: outp - outn = the sampled inp - inn (gain +1).
 * rst high (p1 = p1e = p2 = 0): small rst switches hold the OTA inputs at vcmi and the outputs at
-* VCM, cmfb_sc precharges its capacitors, every bootstrap capacitor charges (design review L2).
+* VCM, cmfb_sc precharges its capacitors, every bootstrap capacitor charges.
 *
 * The leaf cells (ota_core, cmfb_sc, bias, sw_boot) are supplied by the netlist that includes
 * this file; this file defines the levels above them: th_inv, th_phase, th_sw, th_flip, th_shell, th_core.
@@ -84,7 +84,7 @@ xcmfb vdd vss outp outn vcm vb_cmref vcmfb p1d p1b p2d p2b rstd cmfb_sc
 .subckt th_core vdd vss inp inn outp outn vcm iref p1 p1e p2 rst
 xsh vdd vss inp inn outp outn vcm iref p1 p1e p2 rst xin_p xin_n vcmfb vref_n vref_p
 + vb_tail vb_p vb_n vb_pc vb_nc th_shell
-* booster drives joined to the cascode-gate nodes by net name (bn_p = gn_p ...): design review L4
+* booster drives joined to the cascode-gate nodes by net name (bn_p = gn_p ...)
 xota vdd vss xin_p xin_n outp outn vcmfb gn_p gn_n gn_p gn_n gp_p gp_n gp_p gp_n vref_n vref_p
 + vb_tail vb_p vb_n vb_pc vb_nc ota_core
 .ends th_core

@@ -24,15 +24,16 @@ track-and-hold's gain of 1 (Cs/Cs). The steps bench writes one record a step, st
 gp_p) from their final values during the measured hold, and the time after p2's 50 % point
 at which xn_p last leaves +/- 1 mV of its final value (the booster's recovery, L3).
 
-The settle_2n bench (design review L2) writes two records of the same deck, settle_n.dat (N = 14
-warm-up frames) and settle_2n.dat (2N = 28): it prints settle_ns of the 2N record, settle_n_ns of
+The settle_2n bench (design review L2) writes two records of the same deck, settle_n.dat (N = 20
+warm-up frames) and settle_2n.dat (2N = 40): it prints settle_ns of the 2N record, settle_n_ns of
 the N record and dsettle_ns = |settle_ns - settle_n_ns| (agreement asked: 0.5 ns).
 
-The steps bench also prints, for each step, slew_ns: the time after p2's 50 % point at which
+The steps bench (steps of 50, 200 and 600 mV) also prints, for each step, slew_ns: the time after p2's 50 % point at which
 vod first comes within 10 % of the step of its final value (the end of the large-signal part),
 and the recovery of the booster nodes after it (design review R6): rec_<node>_ns, the last exit
 of xn_p, gn_p, xp_p, gp_p from +/- 1 mV of their final values, and rec_over_slew = the latest of
-them over slew_ns (recovery inside the slewing time: at most 1).
+them over slew_ns (recovery inside the slewing time: at most 1). The settle bench prints the
+same figures, unsuffixed, for its 0.8 V step (its record carries xn_p, gn_p, xp_p, gp_p).
 
 Usage: settle_post.py settle | settle_cu0 | settle_2n | offset | steps
 """
@@ -130,7 +131,7 @@ def measure(rec, start, end):
     return ts, final
 
 
-STEP_AMPS = ["0.025", "0.1", "0.2", "0.3", "0.4"]
+STEP_AMPS = ["0.025", "0.1", "0.3"]
 RECOVERY_BAND = 1e-3
 SLEW_FRACTION = 0.1
 
@@ -149,6 +150,30 @@ def measured(path):
     return rec, hl, len(hl) - 1
 
 
+def recovery_figures(rec, start, end, final, path, tag=""):
+    """slew_ns, peak and recovery of xn_p, gn_p, xp_p, gp_p, rec_over_slew (design review R6)."""
+    t = rec["time"]
+    sel = (t >= start - 1e-9) & (t <= end)
+    err = np.abs(rec["vod"][sel] - final)
+    inside = np.nonzero((t[sel] >= start) & (err <= SLEW_FRACTION * abs(final)))[0]
+    if len(inside) == 0:
+        raise SettlingError(f"{path}: vod never comes within 10 % of its final value")
+    slew = float(t[sel][inside[0]] - start)
+    print(f"slew_ns{tag} = {slew * 1e9:.3f}")
+    worst = 0.0
+    for node in ("xn", "gn", "xp", "gp"):
+        key = "v" + node
+        if key not in rec:
+            raise SettlingError(f"{path} lacks the column {key}")
+        v = rec[key][sel]
+        fin = final_of(t[sel], v)
+        print(f"peak_{node}_mv{tag} = {1e3 * float(np.max(np.abs(v - fin))):.3f}")
+        rec_t, _ = settle_time(t[sel], v, start, RECOVERY_BAND, final=fin)
+        print(f"rec_{node}_ns{tag} = {rec_t * 1e9:.3f}")
+        worst = max(worst, rec_t)
+    print(f"rec_over_slew{tag} = {worst / slew:.3f}")
+
+
 def step_figures(path, amp):
     """Figures of one step of the steps bench (amp = input amplitude a side, in V)."""
     rec, hl, k = measured(path)
@@ -162,26 +187,7 @@ def step_figures(path, amp):
     print(f"step {step_mv} mV: final {final:.6f} V")
     print(f"settle_ns_{step_mv:03d}mv = {ts * 1e9:.3f}")
     print(f"cm_mv_{step_mv:03d}mv = {cm_final(rec, start, end) * 1e3:.4f}")
-    t = rec["time"]
-    sel = (t >= start - 1e-9) & (t <= end)
-    err = np.abs(rec["vod"][sel] - final)
-    inside = np.nonzero((t[sel] >= start) & (err <= SLEW_FRACTION * abs(final)))[0]
-    if len(inside) == 0:
-        raise SettlingError(f"{path}: vod never comes within 10 % of its final value")
-    slew = float(t[sel][inside[0]] - start)
-    print(f"slew_ns_{step_mv:03d}mv = {slew * 1e9:.3f}")
-    worst = 0.0
-    for node in ("xn", "gn", "xp", "gp"):
-        key = "v" + node
-        if key not in rec:
-            raise SettlingError(f"{path} lacks the column {key}")
-        v = rec[key][sel]
-        fin = final_of(t[sel], v)
-        print(f"peak_{node}_mv_{step_mv:03d}mv = {1e3 * float(np.max(np.abs(v - fin))):.3f}")
-        rec_t, _ = settle_time(t[sel], v, start, RECOVERY_BAND, final=fin)
-        print(f"rec_{node}_ns_{step_mv:03d}mv = {rec_t * 1e9:.3f}")
-        worst = max(worst, rec_t)
-    print(f"rec_over_slew_{step_mv:03d}mv = {worst / slew:.3f}")
+    recovery_figures(rec, start, end, final, path, f"_{step_mv:03d}mv")
 
 
 def settle_figures(path, label=""):
@@ -210,8 +216,8 @@ def main(argv):
                 step_figures(os.path.join(folder, f"steps_{amp}.dat"), amp)
             return 0
         if bench == "settle_2n":
-            n = settle_figures(os.path.join(folder, "settle_n.dat"), " (N = 14)")
-            m = settle_figures(os.path.join(folder, "settle_2n.dat"), " (2N = 28)")
+            n = settle_figures(os.path.join(folder, "settle_n.dat"), " (N = 20)")
+            m = settle_figures(os.path.join(folder, "settle_2n.dat"), " (2N = 40)")
             if m:
                 print(f"final_v = {m[4]:.6f}")
                 print(f"settle_ns = {m[3] * 1e9:.3f}")
@@ -233,6 +239,8 @@ def main(argv):
         print(f"final_v = {final:.6f}")
         print(f"settle_ns = {ts * 1e9:.3f}")
         print(f"cm_mv = {cm * 1e3:.4f}")
+        if bench == "settle":
+            recovery_figures(rec, hl[k][0], hl[k][1], final, bench + ".dat")
     except SettlingError as e:
         print(f"settle_post: {e}", file=sys.stderr)
         return 1

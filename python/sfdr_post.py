@@ -14,8 +14,8 @@ the CMFB's convergence). Prints sfdr_db, power_mw, cm_mv (the largest output CM 
 record's sampling instants, a figure of its own: design review R2) and amp_v, snr_tran_db.
 Exits non-zero on a missing, short or unreadable record; prints no figure where the warm-up has
 not converged (design review L2): the held amplitude of the two halves of the record differing
-by more than 0.1 %, or the mean output CM of the first and the last 16 samples more than 10 uV
-apart.
+by more than 0.1 %, or the mean output CM of the two halves of the record (each covering the
+same |vod| values) more than 10 uV apart.
 
 `sfdr_post.py 2n` (the sfdr_2n bench, design review L2) reads one longer record and takes two
 records from it, after N = 14 and after 2N = 28 warm-up holds: sfdr_db is the 2N record's,
@@ -77,7 +77,10 @@ def record(r, falls, nw, label):
     first, second = samples[: N_REC // 2], samples[N_REC // 2:]
     a1, a2 = np.max(np.abs(first)), np.max(np.abs(second))
     cm = np.interp(ends - T_BEFORE, t, r["voc"])
-    dcm = abs(float(np.mean(cm[:16]) - np.mean(cm[-16:])))
+    # the output CM at the sampling instants follows the signal (even order, about 0.1 mV at
+    # full scale); with 31 cycles in 64 samples the second half repeats the first half's |vod|
+    # sample by sample (the phase moves by 31 pi), so the halves' mean CM differ only by drift
+    dcm = abs(float(np.mean(cm[: N_REC // 2]) - np.mean(cm[N_REC // 2:])))
     print(f"record{label}: {N_REC} holds after {nw} warm-up holds, {ends[0] * 1e6:.4f} to "
           f"{ends[-1] * 1e6:.4f} us; peak {a1:.5f} / {a2:.5f} V in the two halves; CM drift "
           f"{dcm * 1e6:.2f} uV")

@@ -117,3 +117,71 @@ showed it. Scratch runs lie in `build/work/<worker>/` (not committed); sign-off 
     (nodesets of gn, gp and vcmfb made it worse). Fix: the flat copy kept, its sizes held
     equal to th_sw and th_flip by tests/test_netlists.py; the convergence margin itself is
     open (pending noise_op). Run: `noise` at tt (scratch build/work/me/nz).
+
+## G(s), the impedance level, the corners and the drawn core
+
+26. **The noise deck's operating point failed again, now with one OTA a deck, at ss_hot** (the
+    first op converged only by source stepping; the noise analysis's own op then fell back to a
+    transient op). Cause: not traced; no node moves more than 1 mV between rshunt 1e9 and 1e11,
+    so no node floats. Fix: `.option rshunt=1e11` in both noise decks (gmin stepping then
+    converges at every corner at 125 C; no node more than 12 uV from the source-stepped point);
+    1e12 still fails. Run: `signoff sim signoff/th.toml noise --corner ss_hot --schematic`.
+27. **The loop bench found no operating point at twice the impedance level** (gmin and source
+    stepping failed; the transient op left the output CM 144 mV off VCM). Cause: the hold
+    environment's DC CM servo at a gain of 100 on top of the OTA's doubled CM gain, from zero
+    bias. Fix: servo gain 30 (CM error 0.01 mV at tt) and nodesets at the ac bench's tt levels.
+    Run: `signoff sim signoff/th.toml loop --corner tt --schematic`.
+28. **gain_db and both booster PMs printed nothing at ff_hot.** Cause: the ac and boost posts
+    voided a run when any saturation margin was negative. Fix: the margins are figures of their
+    own; only a void operating point (the DC servo not holding, a failed measure) withholds.
+    Run: `ac` and `boost` at ff_hot.
+29. **boost_n's own-loop doublet missing at ss_cold.** Cause: the fit of T_null (a difference of
+    two runs) cannot reach 1e-3 over 10-20 GHz, where it carries about 1 % numerical error.
+    Fix: the loop fits stop at 10 GHz; a failed fit drops only its own figures. Run: `boost` at
+    ss_cold.
+30. **boost_p's doublet missing from the ac fit.** Cause: at a tolerance of 1e-4 an order-5 fit
+    met the tolerance without that nearly cancelled pair (gamma 1.016). Fix: tolerance 1e-6.
+    Run: `make gs CORNER=tt`.
+31. **Booster devices out of saturation at ff_hot** (boost_n input -25 mV, CM sense -110 mV;
+    boost_p PMOS cascode -84 mV). Cause: at ff 125 C the low-Vt devices' |Vgs| falls to
+    0.15-0.25 V; boost_n's fold node sat at vref_n (its cascodes at the replica's density) and
+    the CM sense pair's drains on a narrow diode. Fix for boost_n: cascodes at 3x the replica's
+    density (fold node about 60 mV under vref_n), narrow sense devices, wide diodes: margin
+    42 mV at ff_hot. boost_p: not fixed (three attempts in `signoff/pending`). Run: `ac` at
+    ff_hot (schematic).
+32. **boost_p's tail cascode 34 mV out of saturation at ss_hot** after its input pair went to
+    2.5 um. Fix: the input pair back to 4 um and low Vt (its Vgs about 0.1 V lower): margin
+    84 mV. Run: `ac` at ss_hot.
+33. **Settling with C_U stays slower than without (33.7 against 26.7 ns at tt).** Cause: while
+    the main OTA slews, the side whose input device is off has its cascode cut off by boost_n
+    (gn_p down to 0.44 V), and both xn nodes' common mode rises 0.15-0.25 V; when slewing ends,
+    xn falls to 0.1 V (input pair in triode) until boost_n's output recovers, and the output
+    overshoots by 85-110 mV. C_U slows that recovery (it loads gn and couples xn's fall onto
+    it). Fix (partial): boost_n's CM control at half the fold current: 30.5 ns at tt. Attempts
+    that did not close the gap are listed in `signoff/pending`. Run: a three-frame copy of the
+    settle deck with gn, gp, xn, xp saved (scratch), at tt.
+34. **The steps bench withheld the 800 mV step (output CM moving 11.6 uV between like holds)**
+    while the settle bench, the same circuit and stimulus, moved 2.4 uV. Cause: the steps deck
+    resets the circuit before each step, and the hold-to-hold CM then jittered by about 5 uV:
+    the `option reltol=1e-5` set before the loop did not hold after the reset. Fix: the option
+    set again after every reset (steps, settle_2n). Run: `steps` at tt.
+35. **Undrawn cells stopped every bench once ota_core had its layout key ("bias has no
+    layout").** Cause: `parasitics = "c"` in `[library]` applies to every cell. Fix: the undrawn
+    cells get `layout = ""` and `parasitics = ""`. Run: `signoff sim signoff/th.toml ac`.
+36. **The ac, boost and loop posts found no inner node on the extracted core** ("node
+    xo.xmain.tail was not written"). Cause: the extraction joins the inner path with '_'
+    (xo.xmain_tail). Fix: python/opcheck.py looks a node up under both names. Run: `ac` at tt
+    on the extracted core.
+37. **`make layout` stopped with KeyError 'xmain.xcon'** after the output MIM became four units
+    a side; LVS had failed on the stale GDS (nfet_01v8_lvt 4 against 6). Fix: the placement table
+    lists the eight units as a grid; CI draws before it signs off. Run: `make layout`.
+38. **The extracted core's gain at ff_hot is 1.1 dB under the schematic's (82.9 against 84.0
+    dB).** Cause: not capacitance or resistance (the extraction is C only; removing its
+    capacitors leaves 82.83 dB): the schematic written with each multi-finger device as
+    single fingers (as Magic extracts it) gives 82.84 dB too; boost_p alone accounts for 1.0 dB,
+    its PMOS cascodes being at the edge of saturation there. Fix: open (pending). Run:
+    `signoff sim signoff/ota_core.toml core_ac --corner ff_hot`.
+39. **The O2 comparison deck (the settle transient with both DC environments in one netlist)
+    never started its transient** ("Timestep too small" at the first point). Cause: the
+    DC-only environments (1 GH paths, 1 F holds) in the same matrix as the transient. Fix: not
+    yet; the comparison needs separate runs (pending). Run: scratch, at tt.

@@ -1,21 +1,49 @@
 # Review table: the design-review findings and what covers them
 
-One row per finding of the design review of the plan (O ordinary operation, L limits and mode
-changes, B budgets). Figures name their run: `signoff sim signoff/th.toml BENCH --corner C
---samples 0` (while designing) or the sign-off run `signoff run signoff/th.toml` (all corners;
-its table lies in build/signoff/th/spec/table.md after a run). Status: met, pending (listed in
-`signoff/pending`), or the issue that will cover it.
+One row per finding of the design review (the plan's review: O ordinary operation, L limits
+and mode changes, B budgets; the review of the first whole circuit: R1-R7; the review of the
+revised plan: V1-V5) and per case of the second review of the plan. Figures name their run:
+`signoff sim signoff/th.toml BENCH --corner C --samples 0` (while designing; `--schematic`
+where the schematic is meant) or the sign-off run `signoff run signoff/th.toml` of CI (every
+corner, on the extracted ota_core; its table lies in build/signoff/th/spec/table.md after a
+run). Status: met, pending (listed in `signoff/pending` with its figure), or the issue that
+will cover it.
+
+## The second review of the plan (its cases)
+
+1. **The model's settling row has only an upper bound.** Held: with the error signed as
+   100 x (model - transistor) / transistor, a model that settles much too fast prints a large
+   negative figure and passes. Rule for the model bench: settle_err_pct = 100 x |model -
+   transistor| / transistor. The model is not built yet (pending: th_model, th:spec:model_settle).
+2. **G(s) is never compared with the ngspice response.** Held; now covered: python/gs.py with
+   its known-answer tests (`make test`), `make gs CORNER=C` (G(s) from the operating point
+   beside the ac fit and each booster's own loop), the rows doublet_ratio_n and doublet_ratio_p
+   (1.4-3) at every corner.
+
+## Findings
 
 | finding | test or run | figure | status |
 |---|---|---|---|
-| O1 ac bench input CM | `ac`: each input's DC path is 1 GH in series with V(vcmi) - V(vcm); prints input CM, tail, xn, xp and Vds - Vdsat of the five stacked devices and (since the second pass) of every booster device; no gain_db when one is out | tt: input CM at vcmi, least stack margin 68 mV; gain_db 107.3 | met at tt; ff_hot: see gain in `signoff/pending` |
-| O2 floating DC nodes | `loop`, `noise`: hold as DC (benches/hold_dc.inc), 1 GH paths to the OTA inputs, DC-only CM servo, op checks (input CM within 1 mV of vcmi, output CM within 1 mV of VCM, stacked devices saturated) gate every figure; the flip switches' charged boot capacitors stand in as ideal gate levels | loop tt: input CM 0.01 mV off vcmi, output CM 0.001 mV off VCM | met at tt; the comparison with the end of a settle hold (within 10 mV at tt and ss_cold) is not run yet: pending (review_o2_op) |
-| O3 C_U polarity | `boost`: a DC perturbation at the probe raises xn_p and bn_p falls (sign_n = 1), likewise xp_p/bp_p (sign_p = 1); cu_pair joins gn_p to xn_n, gn_n to xn_p (ip/ota_core.sp) | sign_n = 1, sign_p = 1 at tt, ss_cold, ss_hot; sign_p fails at ff_cold (an ill-conditioned test, listed as review_o3_sign) | met at tt; the G(s) and ac agreement on the doublet needs G(s): pending (gs_model) |
-| O4/B1 gain budget | `ac` at every corner; `boost` prints each booster's DC gain | sign-off run: gain_db 107.3 tt, 109.5 ss_cold, 103.0 ss_hot, 109.3 ff_cold, none at ff_hot (boosters out of saturation); a_bn 57.2, a_bp 53.6 dB at tt | met at four corners; ff_hot pending (th:spec:gain); k_r and gamma need G(s): pending (gs_model) |
-| L1 switches at mid-supply | `switches`: Ron of every switch over 0.4-1.4 V; `steps`: a 50 mV step | Ron max tt / ss_cold: sampling 118 / 116 ohm, flip 320 / 318 ohm, top plate and reset 671 / 674 ohm; step_50mv 8.5 ns at tt | switches met at every corner of the sign-off run (flip at most 517 ohm at ss_hot); the 50 mV step: tt 12.5, ss_hot 16.1, ff_cold 10.1 ns, none at ss_cold and ff_hot (CM gate): pending |
-| L2 reset and warm-up | rst_n low gives p1 = p1e = p2 = 0 and rst = 1 (`logic`, failures = 0); cmfb_sc precharges under rst; every transient's post prints no figure unless the output CM is within 1 mV of VCM and the held value moved < 10 uV over two cycles; `settle_2n` (12 warm-up frames) against `settle` (6) | tt: settle 29.175 ns, settle_2n 29.185 ns; CM -0.31 mV before the measured hold | met at tt; at ss_cold both benches print no figure (CM 1.4-1.7 mV off VCM): pending (th:spec:settle_2n); sfdr with N and 2N warm-up frames not run yet: pending (review_l2_sfdr) |
-| L3 booster slewing | `steps`: 0.05-0.8 V steps, peak xn, gn, xp, gp swings and xn's recovery time | first OTA cut at tt: 0.8 V step: peak xn 192 mV, gn 216 mV, xn back within 1 mV in 23 ns; sign-off run: all steps settle in <= 32.2 ns where measured (tt, ss_hot, ff_cold) | run; the model's recovery term waits for the model (th_model) |
-| L4 breaking the booster loops | ota_core has bn/gn and bp/gp as separate pins, joined by net name in th_core; `boost` breaks each loop between them by double injection (Tian) | sign-off run: pm_n_deg 76.0-76.6, pm_p_deg 75.3-77.7 at tt, ss_cold, ss_hot, ff_cold; none at ff_hot | met on the schematic at four corners; on the extracted core when it is drawn (ota_core) |
-| B2 booster noise through C_U | `noise` at 125 C with and without C_U (benches/noise_cu0.inc) | sign-off run, 125 C: snr_db 65.6-65.9, snr_cu0_db 66.6-66.9 over the corners (tt: P_hold 3.6e-8 V2 with C_U, 2.6e-8 without: the C_U term 1.0e-8 against the 0.5e-8 budget) | snr unmet: pending (th:spec:snr) |
-| B3 stack at 125 C | `ac` at ss_hot, ff_hot, ss_cold with the outputs at VCM and +/-0.3 V a side: Vds - Vdsat of the five stacked devices, loop gain there | sign-off run: the five stacked devices saturated at VCM and +/-0.3 V a side at every corner; gain_pm03_db 100.8 at ss_hot; sfdr 97.6 dB at ss_hot | met for the stack; ff_hot boosters out of saturation: pending (th:spec:gain) |
-| B4 booster current and the doublet | `boost` prints g_ma1, C_La and f'_ua; settle against settle_cu0 | sign-off run: settle 29.2 ns with C_U against settle_cu0 21.5 ns at tt (32.2 / 28.0 ns at ss_hot); hand estimate of the doublets: boost_n about 1.8 f_u, boost_p about 1.0 f_u | unmet: settle is not below settle_cu0 (review_b4_cu); f_zd/f_u from the ac response needs G(s): pending (gs_model) |
+| O1 ac bench input CM | `ac`: each input's DC path is 1 GH in series with V(vcmi) - V(vcm); prints the output CM error ocm_mv and the saturation margins of every ota_core device | tt: ocm_mv 0.005 mV | met |
+| O2 floating DC nodes | `loop`, `noise`: the hold as DC (benches/hold_dc.inc), 1 GH paths to the OTA inputs, DC-only CM servo; a void op withholds | loop tt: icm_mv, ocm_mv 0.018 mV | met; the comparison with the end of a settle hold is not run (pending review_o2_op) |
+| O3 C_U polarity | `boost`: sign_n, sign_p; the fault tests/faults/cu_reversed.patch (C_U reversed) must fail doublet_ratio_n | sign_n = sign_p = 1 at the five corners (boost, schematic); fault: doublet_ratio_n 11.3-12.4 | met |
+| O4/B1 gain budget | `ac` at every corner; `boost` prints each booster's DC gain | see the sign-off run; core_gain_ff_hot of the drawn core alone: pending | met (gain row); own budget at ff_hot pending |
+| L1 switches at mid-supply | `switches`; `steps` (50 mV step) | see the sign-off run | met |
+| L2 reset and warm-up | `logic`; settle with N = 14 and 2N = 28 warm-up frames (settle_2n_agree), sfdr with N and 2N (sfdr_2n_agree) | see the sign-off run | see `signoff/pending` |
+| L3 booster slewing | `steps`: peak xn, gn, xp, gp swings and their recovery within 1 mV | tt 0.8 V step: see R6 | R6 |
+| L4 breaking the booster loops | bn/gn and bp/gp separate pins of ota_core; `boost` breaks each loop between them (double injection) on the schematic and on the extracted core | tt, extracted: pm_n 73.7, pm_p 73.2 deg | met |
+| B2 booster noise through C_U | `noise` and `noise_cu0` (one OTA a deck) print the hold noise by contributor group | ff_hot, 125 C, schematic: P_hold 1.85e-8 V2 (C_U term 0.37e-8) | met (snr) |
+| B3 stack at 125 C | `ac` at every corner, outputs at VCM and at +/-0.3 V a side: margins of every device | margin_main 54-74 mV over the corners (schematic) | met for ota_main; boosters: R3 |
+| B4 booster current and the doublet | settle against settle_cu0 | tt (schematic): 30.5 against 26.7 ns | unmet (pending review_b4_cu) |
+| R1 C_U against the doublet | G(s) sets C_U: boost_n n = 1.0 (231 fF), boost_p n = 1.8 (400 fF); doublet_ratio rows; booster PM rows | doublet_ratio_n 1.78-2.04, doublet_ratio_p 1.70-2.16 over the corners (boost, schematic); booster PM 72.8-77.4 deg | doublet met; PM 80 deg as designed: unmet (V1) |
+| R2 the CM precondition | settle, sfdr, steps, offset: a figure needs only a converged warm-up (held value and output CM within 10 uV between like holds); cm_mv its own figure and rows cm, cm_mismatch | tt: cm_mv -0.27 mV (settle) | rule met; cm_mismatch: R7 |
+| R3 booster headroom | margin_main, margin_bn, margin_bp rows (>= 40 mV, every corner, VCM and +/-0.3 V a side); gain and booster PMs print at ff_hot | ff_hot: margin_bn 42 mV, margin_bp -84 mV; gain 84.0 dB, pm_n 74.7, pm_p 77.4 deg (schematic) | boost_n met; boost_p at ff_hot pending (th:spec:margin_bp) |
+| R4 ideal input drive | every transient bench drives inp, inn through 100 ohm a side with 0.2 ns edges (benches/settle_src.inc, sfdr.sp, stress.sp) | | met |
+| R5 wire loads | benches/wires.inc: 0.1 fF/um on every wired net of th_core and of the cells not drawn; ota_core's from its extraction | | met |
+| R6 large-signal overshoot | `steps`: recovery_800mv = latest recovery of xn, gn, xp, gp within 1 mV over the slewing time | see the sign-off run | pending (th:spec:recovery_800mv) |
+| R7 output CM under mismatch | cm_mismatch row, 30 samples | see the sign-off run | pending (th:spec:cm_mismatch) |
+| V1 booster PM 80 deg at n = 1-2 | `boost` prints crossover, non-dominant pole, gamma | tt: f_cn 133, f_ndn 1205 MHz; f_cp 101, f_ndp 1313 MHz; PM 73.6 / 74.1 deg | the rows (70) met; 80 deg as designed not reached: the loops lose about 10 deg more than their fold poles explain |
+| V2 noise target | the impedance level doubled (gm and C_Leff), then C_U by G(s); `noise` by contributor | 125 C, schematic: snr 67.52 (ff_hot) to 67.83 dB (ss_hot) | met |
+| V3 output CM row needs CM gain | as R7 | | pending (th:spec:cm_mismatch) |
+| V4 drawing while resizing | layout/ota_core.py reads the sizes from ip/ and the placement from one table; the final draw after the device list was frozen | area in the sign-off run | met |
+| V5 model tail | for the model (next issue) | | th_model |
