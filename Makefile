@@ -24,7 +24,7 @@ tables:
 # The README's settle plot, from the last sign-off run's record at tt (needs requirements-plot.txt).
 plots:
 	$(PY) python/plot_settle.py build/signoff/th/spec/settle/tt/settle.dat docs/settle_tt.png \
-	  "settle bench at tt (signoff run signoff/th.toml): 0.8 V step, 14 warm-up frames"
+	  "settle bench at tt (signoff run signoff/th.toml, extracted ota_core): 0.8 V step, 20 warm-up frames"
 	$(PY) python/plot_gs.py build/signoff/th/spec/ac/tt docs/gs_tt.png --corner tt --run "signoff run signoff/th.toml"
 	$(PY) layout/ota_core.py && $(PY) layout/plot_ota_core.py build/gds/ota_core.gds docs/ota_core_layout.png
 

@@ -26,67 +26,124 @@ and 4). The OTA (`ota_core`) is a block of its own, for the 1.5-bit pipeline MDA
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/th.toml` on the schematic (no layout yet),
-2026-12-24, every corner of the specification (tt 1.8 V 27 C; ss_cold 1.7 V -40 C; ss_hot
-1.7 V 125 C; ff_cold 1.9 V -40 C; ff_hot 1.9 V 125 C). "none" = the bench printed no figure,
-with its reason in `signoff/pending`. The snr row runs at 125 C at every corner.
+Figures of CI's sign-off run (`bash .ci/run`, that is `signoff run signoff/th.toml -j 8` after
+`make extract`) on a clean clone, 2026-12-25: every row on the extracted ota_core (Magic's
+extraction, capacitance, its parallel fingers merged into m copies by
+`layout/merge_fingers.py`), the other cells (cmfb_sc, bias, sw_boot) as schematics with the
+wire loads of `benches/wires.inc`. Corners: tt 1.8 V 27 C; ss_cold 1.7 V -40 C; ss_hot 1.7 V
+125 C; ff_cold 1.9 V -40 C; ff_hot 1.9 V 125 C; the snr rows at 125 C at each. Missed rows
+stand in `signoff/pending` with their figures and attempts.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| settle, 0.01 % of a 0.8 V step (<= 80 ns) | 29.2 | none (CM 1.72 mV) | 32.2 | 25.7 | none (CM -3.52 mV) | pending |
-| settle_mismatch, 30 samples at tt (<= 80 ns) | 2 of 30 measured | | | | | pending |
-| gain (>= 80 dB) | 107.3 | 109.5 | 103.0 | 109.3 | none (boosters out of saturation) | pending |
-| pm_main (>= 60 deg) | 85.5 | 85.9 | 85.7 | 85.2 | 84.2 | met |
-| pm_boost_n (>= 70 deg) | 76.5 | 76.0 | 76.6 | 76.4 | none | pending |
-| pm_boost_p (>= 70 deg) | 76.5 | 77.2 | 77.7 | 75.3 | none | pending |
-| sfdr, 1.2 Vpp at 31/64 fs (>= 70 dB) | 102.3 | none (CM 1.57 mV) | 97.6 | 103.3 | none (CM 3.35 mV) | pending |
-| snr at 125 C, estimate (>= 67 dB) | 65.7 | 65.9 | 65.9 | 65.6 | 65.6 | pending |
-| power at tt (<= 2.5 mW) | 1.02 | | | | | met |
-| model_settle (<= 10 %) | not built | | | | | pending |
-| stretch: sfdr (>= 78 dB at tt) | 102.3 | | | | | met |
-| stretch: settle (<= 50 ns at tt) | 29.2 | | | | | met |
-| reported: settle_cu0 (ns) | 21.5 | none | 28.0 | 17.0 | none | reported |
-| reported: offset sigma (mV) | 2 of 30 measured | | | | | pending |
-| reported: area | not drawn | | | | | pending |
+| settle, 0.01 % of a 0.8 V step (<= 80 ns) | 34.05 | 33.82 | 35.45 | 29.34 | 37.18 | met |
+| settle_mismatch, 30 samples at tt (<= 80 ns) | 31.76-36.59 | | | | | met (30 of 30) |
+| gain (>= 80 dB) | 107.2 | 109.9 | 103.4 | 108.8 | 82.9 | met |
+| pm_main (>= 60 deg) | 85.8 | 86.2 | 85.9 | 85.7 | 85.3 | met |
+| pm_boost_n (>= 70 deg) | 73.7 | 73.1 | 73.8 | 73.2 | 74.7 | met |
+| pm_boost_p (>= 70 deg) | 73.2 | 74.2 | 74.6 | 71.9 | 77.0 | met |
+| sfdr, 1.2 Vpp at 31/64 fs (>= 70 dB) | 98.1 | 101.2 | 94.3 | 91.0 | 90.5 | met |
+| snr at 125 C, estimate (>= 67 dB) | 67.80 | 67.96 | 67.96 | 67.67 | 67.67 | met |
+| power at tt (<= 2.5 mW) | 1.98 | | | | | met |
+| model_settle (<= 10 %) | not built | | | | | pending (next issue) |
+| stretch: sfdr (>= 78 dB at tt) | 98.1 | | | | | met |
+| stretch: settle (<= 50 ns at tt) | 34.05 | | | | | met |
+| reported: settle_cu0 (ns), C_U = 0, schematic ota_core | 27.48 | 27.22 | 32.66 | 20.79 | 27.68 | reported |
+| reported: offset sigma, 30 samples (mV) | 1.53 | | | | | reported |
+| reported: area of the drawn ota_core | 17173 um2 (175.68 x 97.75 um) | | | | | reported |
+| own: doublet_ratio_n, f_zd/f_u (1.4-3) | 1.77 | 1.90 | 1.81 | 1.79 | 1.57 | met |
+| own: doublet_ratio_p, f_zd/f_u (1.4-3) | 1.87 | 1.72 | 1.68 | 2.16 | 1.74 | met |
+| own: cm, output CM error (+/-1 mV) | 0.06 | 1.55 | 0.19 | -0.08 | -1.89 | pending |
+| own: cm_mismatch, 30 samples (+/-1 mV) | -9.71 to 8.91 | | | | | pending (26 of 30 outside) |
+| own: margin_main / margin_bn / margin_bp (>= 40 mV) | 68 / 62 / 82 | 62 / 41 / 62 | 71 / 67 / 81 | 55 / 55 / 74 | 70 / 45 / -89 | boost_p at ff_hot pending |
+| own: recovery_800mv, booster recovery / slewing (<= 1) | 3.74 | 3.66 | 2.31 | 4.10 | 3.09 | pending |
+| own: sw_stress, sw_boot (<= 1.95 V) | 2.23 | 2.23 | 2.20 | 2.29 | 2.27 | pending |
+| own: step_50mv / 200mv / 600mv (<= 80 ns) | 17.1 / 21.1 / 27.1 | 16.3 / 20.3 / 27.3 | 21.9 / 27.0 / 27.9 | 13.7 / 17.0 / 23.9 | 18.6 / 23.0 / 29.3 | met |
+| own: settle_2n (2N = 40 frames) and its agreement with N = 20 (<= 0.5 ns) | 34.05, 0.00 | 33.82, 0.00 | | | | met |
+| own: sfdr_2n_agree, N = 14 against 2N = 28 frames (<= 0.5 dB) | 0.00 | | | | | met |
+| own: ron_sampling / ron_flip (<= 400 / 3000 ohm) | 118 / 319 | 116 / 317 | 182 / 516 | 63 / 212 | 159 / 428 | met |
+| own: snr_cu0 at 125 C (reported) | 68.31 | 68.46 | 68.46 | 68.15 | 68.15 | reported |
 | own: logic_failures (= 0, once) | 0 | | | | | met |
-| own: ron_sampling (<= 400 ohm) | 118 | 116 | 182 | 63 | 159 | met |
-| own: ron_flip (<= 3000 ohm) | 320 | 318 | 517 | 212 | 429 | met |
-| own: step_50mv / 200mv / 600mv (<= 80 ns) | 12.5 / 15.7 / 22.8 | none | 16.1 / 19.9 / 25.3 | 10.1 / 12.7 / 20.4 | none | pending |
-| own: settle_2n at tt, ss_cold (<= 80 ns; = settle) | 29.2 | none | | | | pending |
-| own: snr_cu0 at 125 C (reported) | 66.8 | 66.9 | 66.9 | 66.6 | 66.6 | reported |
+
+The drawn core alone (`signoff run signoff/ota_core.toml` in the same CI run): DRC clean in
+Magic and in KLayout's deck, LVS clean in netgen, extraction, its layout fault caught;
+core_gain_tt met, core_gain_ff_hot 82.86 dB against the architecture's 83 dB (pending).
+
+Schematic beside extraction at tt (`signoff sim signoff/th.toml BENCH --corner tt --schematic`
+against the sign-off run):
+
+| figure at tt | schematic | extracted |
+|---|---|---|
+| settle (ns) | 31.96 | 34.05 |
+| gain (dB) | 107.18 | 107.16 |
+| f_u, ac bench (MHz) | 86.6 | 83.5 |
+| pm_main (deg) | 86.1 | 85.8 |
+| pm_boost_n / pm_boost_p (deg) | 73.6 / 74.1 | 73.7 / 73.2 |
+| doublet_ratio_n / doublet_ratio_p | 1.92 / 1.88 | 1.77 / 1.87 |
+| snr at 125 C (dB) | 67.78 | 67.80 |
+| recovery_800mv | 3.31 | 3.74 |
+| cm (mV) | 0.04 | 0.06 |
+
+settle_cu0 has no drawn variant: it is the schematic figure in both columns' comparisons.
+
+Settling with C_U against without (settle against settle_cu0, same run): C_U costs 6.6 ns at
+tt; the boosters' recovery after slewing, not the doublet, sets it (`signoff/pending`,
+review_b4_cu, and `docs/failures.md`, entry 33).
 
 ![settle at tt](docs/settle_tt.png)
 
-The settle bench's record at tt from the same run (drawn by `make plots`, that is
-`python3 python/plot_settle.py build/signoff/th/spec/settle/tt/settle.dat docs/settle_tt.png ...`,
-with matplotlib from `requirements-plot.txt`): the outputs sit shorted at 0 V in each track,
-the sign of the held step alternates through the warm-up, and the measured hold settles to
-0.01 % in 29.2 ns.
+The settle bench's record at tt of the sign-off run (`make plots`: `python3
+python/plot_settle.py build/signoff/th/spec/settle/tt/settle.dat docs/settle_tt.png ...`, with
+matplotlib from `requirements-plot.txt`): the outputs sit shorted at 0 V in each track, the
+sign of the held step alternates through the 20 warm-up frames, and the measured hold settles
+to 0.01 % in 34.0 ns.
 
-Other figures at tt of the same run: f_u 88 MHz (ac), main-loop crossover 86 MHz (loop), booster
-DC gains 57.2 / 53.6 dB and f'_ua 542 / 772 MHz (boost), hold noise 3.6e-8 V2 and sampled kT/C
-1.2e-8 V2 at 125 C (noise).
+![G(s) against ngspice at tt](docs/gs_tt.png)
+
+G(s) (python/gs.py, the reference paper's open-loop model with C_U a parameter, fed by the
+schematic's operating point through `make gs`) against the ac bench's response at tt
+(`signoff sim signoff/th.toml ac --corner tt --schematic`, drawn by `python3
+python/plot_gs.py`): they agree in gain and phase to about 500 MHz. C_U is sized with G(s):
+boost_n n = 1.0 (231 fF), boost_p n = 1.8 (400 fF), for the doublet at 1.75-1.8 f_u at tt.
+
+![the drawn ota_core](docs/ota_core_layout.png)
+
+The drawn ota_core (`make layout`: layout/ota_core.py with gdstk, sizes read from ip/,
+placement from layout/ota_core_place.toml; drawn by `python3 layout/plot_ota_core.py`).
+
+Hold noise by contributor at ff_hot, 125 C (`signoff sim signoff/th.toml noise --corner ff_hot
+--schematic`):
+P_hold 1.76e-8 V2 beside the sampled 1.33e-8 V2 (2 kT/Cs (1 + Cp/Cs), Cp 214 fF), snr 67.64
+dB. Of P_hold: main pair 8.20e-9 (46 %), main loads and cascodes 3.30e-9 (19 %), boost_p 2.59e-9
+(15 %), boost_n 2.29e-9 (13 %), switches 1.24e-9 (7 %, nearly all the two flip switches),
+cmfb_sc, bias and the main tail under 1e-14; flicker 2.0e-9 of the total. With C_U left out
+(`noise_cu0`, same corner) P_hold is 1.42e-8 V2: C_U's term is 0.34e-8 V2.
 
 ## Commands
 
-Set up and run the sign-off (installs what it uses, runs the tests, then every bench at every
-corner, and prints the pending list):
+Set up and run the sign-off (installs what it uses, runs the tests, draws and extracts
+ota_core, runs both sign-offs at every corner, and prints the pending list; 40 minutes on 8
+cores):
 
     bash .ci/run
 
-Run the tests (known-answer tests of the FFT and settling code):
+Run the tests (installs numpy, scipy, pytest and gdstk from requirements.txt, then the
+known-answer tests of the FFT, settling, G(s) and fit code and the netlist checks):
 
     make test
 
-One bench at one corner while designing: `signoff sim signoff/th.toml BENCH --corner tt`
-(or `make BENCH CORNER=tt`). The gm/ID tables: `make tables`.
+While designing: one bench at one corner, `signoff sim signoff/th.toml BENCH --corner tt`
+(`--schematic` for the schematic ota_core; `make BENCH CORNER=tt`); the drawn core, `make
+layout` and `make extract`; G(s) from an operating point beside both benches' doublets, `make
+gs CORNER=tt`; the gm/ID tables, `make tables`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on every machine (not part of this
 repository): `signoff run signoff/th.toml` holds the design to the specification's limits,
-which stand locked in `signoff/th.limits.toml` (a copy of the lock, never edited here). Its
-last line decides: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means every failing item
+which stand locked in `signoff/th.limits.toml` (a copy of the lock, never edited here), and
+`signoff run signoff/ota_core.toml` holds the drawn core to DRC, LVS, extraction and its own
+rows. Each run's last line decides: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means every failing item
 is listed in `signoff/pending`, with its figure and reason; it is not a sign-off.
 
 ## Layout of the repository
@@ -96,8 +153,9 @@ is listed in `signoff/pending`, with its figure and reason; it is not a sign-off
 | `ip/` | one block a file: ota_main, boost_n, boost_p, cu_pair, ota_core, bias, cmfb_sc, sw_boot, th_core |
 | `rtl/th_clkgen.sv` | the phase generator (synthesisable SystemVerilog); its bench `tests/tb_th_clkgen.sv` |
 | `benches/` | plain ngspice decks, one a bench, and their includes |
-| `python/` | gm/ID sweeps, settling and spectrum code, the benches' post scripts |
-| `tables/` | gm/ID tables (generated by `python/gmid.py`, first line names the command) |
-| `tests/` | pytest known-answer tests; `tests/cases/` holds their synthetic inputs and generator |
-| `signoff/` | the sign-off configuration `th.toml`, the locked limits, the pending list |
+| `python/` | gm/ID sweeps, settling and spectrum code, G(s) (`gs.py`, `gs_op.py`) and the rational fit (`pzfit.py`), the benches' post scripts and their operating-point checks (`opcheck.py`) |
+| `tables/` | gm/ID tables (generated by `python/gmid.py`) and threshold tables (by `python/opcheck.py vth-tables`); each file's first line names its command |
+| `tests/` | pytest known-answer tests; `tests/cases/` their synthetic inputs and generators, `tests/fixtures/` the reference paper's worked example, `tests/faults/` the planted faults (patches) |
+| `layout/` | the drawn ota_core: `ota_core.py` (gdstk) and its placement table, `merge_fingers.py` (the extraction's fingers as m copies, for simulation), the layout plot |
+| `signoff/` | the sign-off configurations `th.toml` and `ota_core.toml`, the locked limits, the pending list |
 | `docs/` | `failures.md` (design failures met), `review.md` (design-review findings, the second review's cases, and their runs), plots |

@@ -25,25 +25,25 @@ will cover it.
 | finding | test or run | figure | status |
 |---|---|---|---|
 | O1 ac bench input CM | `ac`: each input's DC path is 1 GH in series with V(vcmi) - V(vcm); prints the output CM error ocm_mv and the saturation margins of every ota_core device | tt: ocm_mv 0.005 mV | met |
-| O2 floating DC nodes | `loop`, `noise`: the hold as DC (benches/hold_dc.inc), 1 GH paths to the OTA inputs, DC-only CM servo; a void op withholds | loop tt: icm_mv, ocm_mv 0.018 mV | met; the comparison with the end of a settle hold is not run (pending review_o2_op) |
-| O3 C_U polarity | `boost`: sign_n, sign_p; the fault tests/faults/cu_reversed.patch (C_U reversed) must fail doublet_ratio_n | sign_n = sign_p = 1 at the five corners (boost, schematic); fault: doublet_ratio_n 11.3-12.4 | met |
-| O4/B1 gain budget | `ac` at every corner; `boost` prints each booster's DC gain | see the sign-off run; core_gain_ff_hot of the drawn core alone: pending | met (gain row); own budget at ff_hot pending |
-| L1 switches at mid-supply | `switches`; `steps` (50 mV step) | see the sign-off run | met |
-| L2 reset and warm-up | `logic`; settle with N = 14 and 2N = 28 warm-up frames (settle_2n_agree), sfdr with N and 2N (sfdr_2n_agree) | see the sign-off run | see `signoff/pending` |
-| L3 booster slewing | `steps`: peak xn, gn, xp, gp swings and their recovery within 1 mV | tt 0.8 V step: see R6 | R6 |
-| L4 breaking the booster loops | bn/gn and bp/gp separate pins of ota_core; `boost` breaks each loop between them (double injection) on the schematic and on the extracted core | tt, extracted: pm_n 73.7, pm_p 73.2 deg | met |
-| B2 booster noise through C_U | `noise` and `noise_cu0` (one OTA a deck) print the hold noise by contributor group | ff_hot, 125 C, schematic: P_hold 1.85e-8 V2 (C_U term 0.37e-8) | met (snr) |
-| B3 stack at 125 C | `ac` at every corner, outputs at VCM and at +/-0.3 V a side: margins of every device | margin_main 54-74 mV over the corners (schematic) | met for ota_main; boosters: R3 |
-| B4 booster current and the doublet | settle against settle_cu0 | tt (schematic): 30.5 against 26.7 ns | unmet (pending review_b4_cu) |
-| R1 C_U against the doublet | G(s) sets C_U: boost_n n = 1.0 (231 fF), boost_p n = 1.8 (400 fF); doublet_ratio rows; booster PM rows | doublet_ratio_n 1.78-2.04, doublet_ratio_p 1.70-2.16 over the corners (boost, schematic); booster PM 72.8-77.4 deg | doublet met; PM 80 deg as designed: unmet (V1) |
-| R2 the CM precondition | settle, sfdr, steps, offset: a figure needs only a converged warm-up (held value and output CM within 10 uV between like holds); cm_mv its own figure and rows cm, cm_mismatch | tt: cm_mv -0.27 mV (settle) | rule met; cm_mismatch: R7 |
-| R3 booster headroom | margin_main, margin_bn, margin_bp rows (>= 40 mV, every corner, VCM and +/-0.3 V a side); gain and booster PMs print at ff_hot | ff_hot: margin_bn 42 mV, margin_bp -84 mV; gain 84.0 dB, pm_n 74.7, pm_p 77.4 deg (schematic) | boost_n met; boost_p at ff_hot pending (th:spec:margin_bp) |
+| O2 floating DC nodes | `loop`, `noise`: the hold as DC (benches/hold_dc.inc), 1 GH paths to the OTA inputs, DC-only CM servo (gain 30); a void op withholds | loop tt: icm_mv, ocm_mv 0.018 mV | met; the comparison with the end of a settle hold is not run (pending review_o2_op) |
+| O3 C_U polarity | `boost`: sign_n, sign_p; the fault tests/faults/cu_reversed.patch (C_U reversed, redrawn and extracted) must fail doublet_ratio_n | sign_n = 1 at every corner, sign_p = 1 but at ss_cold (ill-conditioned: review_o3_sign); fault caught in the sign-off run (doublet_ratio_n 8.2 at tt on the drawn core) | met |
+| O4/B1 gain budget | `ac` at every corner; `boost` prints each booster's DC gain | sign-off run: gain 82.9 (ff_hot) to 109.9 dB (ss_cold); the drawn core alone at ff_hot 82.86 dB against the architecture's 83 | gain row met; own budget at ff_hot pending (ota_core:spec:core_gain_ff_hot) |
+| L1 switches at mid-supply | `switches`; `steps` (50 mV step) | sign-off run: ron_sampling at most 182 ohm, ron_flip at most 516 ohm (ss_hot); step_50mv 13.7-21.9 ns | met |
+| L2 reset and warm-up | `logic`; settle with N = 20 and 2N = 40 warm-up frames (settle_2n_agree, tt and ss_cold), sfdr with N = 14 and 2N = 28 (sfdr_2n_agree, tt) | sign-off run: dsettle 0.00 ns at tt and ss_cold, dsfdr 0.00 dB at tt; logic_failures 0 | met |
+| L3 booster slewing | `steps` and `settle`: peak xn, gn, xp, gp swings and their recovery within 1 mV | sign-off run, tt, 0.8 V step: peak xn 166 mV, gn 187 mV; slewing 12.7 ns | R6 |
+| L4 breaking the booster loops | bn/gn and bp/gp separate pins of ota_core; `boost` breaks each loop between them (double injection) on the schematic and on the extracted core | sign-off run (extracted): pm_n 73.1-74.7, pm_p 71.9-77.0 deg; tt schematic 73.6 / 74.1 deg | met |
+| B2 booster noise through C_U | `noise` and `noise_cu0` (one OTA a deck) print the hold noise by contributor group | sign-off run: snr 67.67-67.96 dB, snr_cu0 68.15-68.46 dB; ff_hot schematic: boosters 4.9e-9 of the 1.76e-8 V2 hold noise | met (snr) |
+| B3 stack at 125 C | `ac` at every corner, outputs at VCM and at +/-0.3 V a side: margins of every device | sign-off run: margin_main 55-71 mV | met for ota_main; boosters: R3 |
+| B4 booster current and the doublet | settle against settle_cu0 | sign-off run: tt 34.0 against 27.5 ns; slower with C_U at every corner | unmet (pending review_b4_cu) |
+| R1 C_U against the doublet | G(s) sets C_U: boost_n n = 1.0 (231 fF), boost_p n = 1.8 (400 fF); doublet_ratio rows; booster PM rows; settle against settle_cu0; snr | sign-off run: doublet_ratio_n 1.57-1.90, doublet_ratio_p 1.68-2.16; booster PM 71.9-77.0 deg; snr 67.67-67.96 dB | doublet and snr met; PM 80 deg as designed (V1) and settle below settle_cu0 (B4) unmet |
+| R2 the CM precondition | settle, sfdr, steps, offset: a figure needs only a converged warm-up (held value and output CM within 10 uV between like holds, 20 frames); cm_mv its own figure and rows cm, cm_mismatch | sign-off run: settle at every corner and in 30 of 30 samples; cm 0.06 (tt) to -1.89 mV (ff_hot) | rule met; cm at ss_cold and ff_hot and cm_mismatch pending (R7) |
+| R3 booster headroom | margin_main, margin_bn, margin_bp rows (>= 40 mV, every corner, VCM and +/-0.3 V a side); gain and booster PMs print at ff_hot | sign-off run, ff_hot: margin_bn 45 mV, margin_bp -89 mV; gain 82.9 dB, pm_n 74.7, pm_p 77.0 deg | boost_n met; boost_p at ff_hot pending (th:spec:margin_bp) |
 | R4 ideal input drive | every transient bench drives inp, inn through 100 ohm a side with 0.2 ns edges (benches/settle_src.inc, sfdr.sp, stress.sp) | | met |
 | R5 wire loads | benches/wires.inc: 0.1 fF/um on every wired net of th_core and of the cells not drawn; ota_core's from its extraction | | met |
-| R6 large-signal overshoot | `steps`: recovery_800mv = latest recovery of xn, gn, xp, gp within 1 mV over the slewing time | see the sign-off run | pending (th:spec:recovery_800mv) |
-| R7 output CM under mismatch | cm_mismatch row, 30 samples | see the sign-off run | pending (th:spec:cm_mismatch) |
+| R6 large-signal overshoot | `settle`: recovery_800mv = latest recovery of xn, gn, xp, gp within 1 mV over the slewing time of the 0.8 V step; `steps` the same for 50, 200, 600 mV | sign-off run: 2.31 (ss_hot) to 4.10 (ff_cold) | pending (th:spec:recovery_800mv) |
+| R7 output CM under mismatch | cm_mismatch row, 30 samples | sign-off run: -9.71 to +8.91 mV, 26 of 30 outside 1 mV | pending (th:spec:cm_mismatch) |
 | V1 booster PM 80 deg at n = 1-2 | `boost` prints crossover, non-dominant pole, gamma | tt: f_cn 133, f_ndn 1205 MHz; f_cp 101, f_ndp 1313 MHz; PM 73.6 / 74.1 deg | the rows (70) met; 80 deg as designed not reached: the loops lose about 10 deg more than their fold poles explain |
 | V2 noise target | the impedance level doubled (gm and C_Leff), then C_U by G(s); `noise` by contributor | 125 C, schematic: snr 67.52 (ff_hot) to 67.83 dB (ss_hot) | met |
 | V3 output CM row needs CM gain | as R7 | | pending (th:spec:cm_mismatch) |
-| V4 drawing while resizing | layout/ota_core.py reads the sizes from ip/ and the placement from one table; the final draw after the device list was frozen | area in the sign-off run | met |
+| V4 drawing while resizing | layout/ota_core.py reads the sizes from ip/ and the placement from one table; the final draw after the device list was frozen (the resize to twice the impedance level was a rerun with eight output MIM units added to the table) | area 17173 um2; DRC, LVS clean (`signoff run signoff/ota_core.toml`) | met |
 | V5 model tail | for the model (next issue) | | th_model |
