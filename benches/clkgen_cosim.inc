@@ -20,7 +20,7 @@
 * Ports reach Icarus in the module's declaration order: input vector [clk rst_n], output
 * vector [p1 p1e p2 rst] (one vector each way; Icarus keeps the order).
 *
-* Timing in this co-simulation (ngspice 45, Icarus 13; run of build/work/C/proof/proof.sp:
+* Timing in this co-simulation (ngspice 45, Icarus 13; a co-simulation deck of this include:
 * PWL clk at 160 MHz with 100 ps edges, tran 10p, 4 frames, 20 edges measured): each output's
 * 50 % point follows the 50 % point of the clk rising edge that changes it by 55.3-57.0 ps,
 * the same for p1, p1e, p2 and rst, rising and falling: adc_bridge sees clk cross {vdd/2} at
@@ -29,7 +29,7 @@
 * edge adds up to one step (tran 20p: 72 ps). The tick table holds edge for edge: p1, p1e
 * rise at tick 1, p1e falls at tick 16, p1 at tick 17, p2 rises at tick 18, falls at tick 0.
 * Time step: ngspice 45 stopped a 10p-step run of a PWL clk plus a static sky130 buffer with
-* "Timestep too small" at 481.2 ns, with or without this include (build/work/C/proof/tr_e.sp);
+* "Timestep too small" at 481.2 ns, with or without this include;
 * a maximum step not commensurate with the clk edges (tran 10p 900n 0 9.7p) ran through.
 * Reset: rst_n's fall resets the outputs within the same delays (asynchronous). With rst_n low
 * from time 0 there is no falling edge for Icarus to see: p1, p1e, p2 and rst read 0 until
