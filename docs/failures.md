@@ -185,3 +185,26 @@ showed it. Scratch runs lie in `build/work/<worker>/` (not committed); sign-off 
     never started its transient** ("Timestep too small" at the first point). Cause: the
     DC-only environments (1 GH paths, 1 F holds) in the same matrix as the transient. Fix: not
     yet; the comparison needs separate runs (pending). Run: scratch, at tt.
+40. **A settle run on the extracted core took four times the schematic's time** (about 8 CPU
+    minutes against 2 for 4.8 us), which put CI near 100 minutes. Cause: Magic extracts every
+    finger and every m copy as a device of its own: 422 MOS instances against the schematic's
+    51 distinct devices. Fix: layout/merge_fingers.py writes parallel fingers (same model, gate,
+    bulk, drain-source pair, w and l) back as m copies with their junction areas summed; the
+    capacitance is untouched; th.toml simulates that file (`make extract`). The merged netlist
+    gives the same figures (ac at tt: gain 107.16 dB, f_u 83.456 MHz either way; settle 34.046
+    against 34.047 ns). Run: `settle` at tt on the extracted core, both netlists.
+41. **`make extract` stopped: "there is no file build/extracted/ota_core_sim.spice"**. Cause: the
+    extraction was asked of signoff/th.toml, which names that file as ota_core's netlist before
+    it exists. Fix: the extraction is taken from signoff/ota_core.toml (the core's own
+    configuration). Run: `bash .ci/run` on a clean clone.
+42. **Most mismatch samples printed no settle figure (output CM moving 10-45 uV between like
+    holds after 14 frames).** Cause: a sample's output CM starts up to 70 mV off VCM after the
+    reset and the SC CMFB halves its error about once a frame. Fix: 20 warm-up frames in every
+    settle-family deck (settle in 30 of 30 samples). Run: `signoff sim signoff/th.toml settle
+    --corner tt --samples 30`.
+43. **sfdr printed no figure at any corner ("the output CM still moves 120-260 uV over the
+    record").** Cause: the warm-up test compared the mean CM of the record's first and last 16
+    samples, while the CM at the sampling instants follows the signal (about 0.1 mV at full
+    scale), and those 16-sample windows cover different phases. Fix: the test compares the
+    record's halves, which hold the same |vod| values sample by sample (31 cycles in 64
+    samples): 0.5 uV at tt. Run: `sfdr` at tt.
