@@ -3,7 +3,8 @@
 * script (python/settle_post.py settle) finds p2's 50 % point at th_core's pin, takes the
 * final value as the mean of the last 50 ns and prints settle_ns, the last exit from +/- 80 uV,
 * only once the warm-up has converged (held value and output CM), and cm_mv; from xn_p, gn_p,
-* xp_p, gp_p it prints their peak swings and recovery against the slewing time (design review R6).
+* xp_p, gp_p it prints their peak swings and recovery against the slewing time (design review R6),
+* and xn_p, xp_p and the OTA's input CM at the end of the hold, beside the DC benches' (O2).
 .include ../ip/th_core.sp
 .param amp=0.4
 .param nw=20
@@ -16,6 +17,7 @@ set num_threads=1
 * well under 10 uV; at the sign-off's 1e-4 the CM moved 8 uV from hold to hold by numerics alone
 option reltol=1e-5
 save v(outp) v(outn) v(vcm) v(p2) v(vdd) v(xdut.xota.xn_p) v(xdut.gn_p) v(xdut.xota.xp_p) v(xdut.gp_p)
++ v(xdut.xin_p) v(xdut.xin_n)
 tran 0.1n 4812.5n 0 0.097n
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn)) / 2 - v(vcm)
@@ -27,6 +29,7 @@ let vxn = v(xdut.xota.xn_p)
 let vgn = v(xdut.gn_p)
 let vxp = v(xdut.xota.xp_p)
 let vgp = v(xdut.gp_p)
-wrdata settle.dat vod voc vp2 vdd vxn vgn vxp vgp
+let vicm = (v(xdut.xin_p) + v(xdut.xin_n)) / 2
+wrdata settle.dat vod voc vp2 vdd vxn vgn vxp vgp vicm
 .endc
 .end

@@ -44,6 +44,11 @@ def op_run(deck, folder, run, key):
     rows, least = opcheck.margins(opcheck.devices(deck), volts, key)
     opcheck.report(rows, least, f"r{run}")
     ocm_mv = 1000 * (0.5 * (volts["outp"] + volts["outn"]) - volts["vcm"])
+    if run == 0:
+        # the operating point at VCM, beside the settle bench's end of hold (design review O2)
+        print(f"op_xn_v = {opcheck.node_volts(volts, 'xo.xn_p'):.5f}")
+        print(f"op_xp_v = {opcheck.node_volts(volts, 'xo.xp_p'):.5f}")
+        print(f"op_incm_v = {0.5 * (volts['inp'] + volts['inn']):.5f}")
     reasons = [f"output CM {ocm_mv:.2f} mV off VCM (the DC CM servo did not hold)"] \
         if abs(ocm_mv) > 1.0 else []
     return {g: 1000 * r["margin"] for g, r in least.items()}, ocm_mv, reasons

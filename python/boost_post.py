@@ -274,6 +274,10 @@ def post_loop(folder):
     reasons = cm_void(volts, [])
     icm = 1000 * (0.5 * (volts["xin_p"] + volts["xin_n"]) - volts["xenv.vcmi"])
     print(f"icm_mv = {icm:.3f}")
+    # the hold's operating point, beside the settle bench's end of hold (design review O2)
+    print(f"op_xn_v = {opcheck.node_volts(volts, 'xota.xn_p'):.5f}")
+    print(f"op_xp_v = {opcheck.node_volts(volts, 'xota.xp_p'):.5f}")
+    print(f"op_incm_v = {0.5 * (volts['xin_p'] + volts['xin_n']):.5f}")
     if abs(icm) > 1.0:
         reasons.append(f"OTA input CM {icm:.2f} mV off vcmi (the 1 GH DC paths did not hold)")
     r = read_complex(os.path.join(folder, "loop.dat"), ["vx1", "ix1", "vx2", "ix2"])

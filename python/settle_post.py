@@ -33,7 +33,9 @@ vod first comes within 10 % of the step of its final value (the end of the large
 and the recovery of the booster nodes after it (design review R6): rec_<node>_ns, the last exit
 of xn_p, gn_p, xp_p, gp_p from +/- 1 mV of their final values, and rec_over_slew = the latest of
 them over slew_ns (recovery inside the slewing time: at most 1). The settle bench prints the
-same figures, unsuffixed, for its 0.8 V step (its record carries xn_p, gn_p, xp_p, gp_p).
+same figures, unsuffixed, for its 0.8 V step (its record carries xn_p, gn_p, xp_p, gp_p), and
+op_xn_v, op_xp_v, op_incm_v: xn_p, xp_p and the OTA's input CM over the hold's last 20 ns, to
+set beside the DC benches' operating points (design review O2; ac and loop print the same).
 
 Usage: settle_post.py settle | settle_cu0 | settle_2n | offset | steps
 """
@@ -61,7 +63,7 @@ def load(path):
     cols = {}
     for i, n in enumerate(names):
         key = n.lower()
-        for want in ("time", "vod", "voc", "vp2", "vdd", "vxn", "vgn", "vxp", "vgp"):
+        for want in ("time", "vod", "voc", "vp2", "vdd", "vxn", "vgn", "vxp", "vgp", "vicm"):
             if key == want or key.startswith(want + "(") or key.endswith(want):
                 cols.setdefault(want, data[:, i])
     missing = [w for w in ("time", "vod", "voc", "vp2", "vdd") if w not in cols]
@@ -241,6 +243,14 @@ def main(argv):
         print(f"cm_mv = {cm * 1e3:.4f}")
         if bench == "settle":
             recovery_figures(rec, hl[k][0], hl[k][1], final, bench + ".dat")
+            # the operating point at the end of the hold, beside the DC benches' (design
+            # review O2): mean of the last 20 ns
+            t = rec["time"]
+            sel = t >= hl[k][1] - 20e-9
+            for key, name in (("vxn", "op_xn_v"), ("vxp", "op_xp_v"), ("vicm", "op_incm_v")):
+                if key not in rec:
+                    raise SettlingError(f"{bench}.dat lacks the column {key}")
+                print(f"{name} = {float(np.mean(rec[key][sel])):.5f}")
     except SettlingError as e:
         print(f"settle_post: {e}", file=sys.stderr)
         return 1
