@@ -27,7 +27,7 @@ and 4). The OTA (`ota_core`) is a block of its own, for the 1.5-bit pipeline MDA
 ## Results
 
 Figures of CI's sign-off run (`bash .ci/run`, that is `signoff run signoff/th.toml -j 8` after
-`make extract`) on a clean clone, 2026-12-25: every row on the extracted ota_core (Magic's
+`make extract`) on a clean clone, 2026-12-25, 43 minutes on 8 cores: every row on the extracted ota_core (Magic's
 extraction, capacitance, its parallel fingers merged into m copies by
 `layout/merge_fingers.py`), the other cells (cmfb_sc, bias, sw_boot) as schematics with the
 wire loads of `benches/wires.inc`. Corners: tt 1.8 V 27 C; ss_cold 1.7 V -40 C; ss_hot 1.7 V
@@ -122,7 +122,7 @@ cmfb_sc, bias and the main tail under 1e-14; flicker 2.0e-9 of the total. With C
 ## Commands
 
 Set up and run the sign-off (installs what it uses, runs the tests, draws and extracts
-ota_core, runs both sign-offs at every corner, and prints the pending list; 40 minutes on 8
+ota_core, runs both sign-offs at every corner, and prints the pending list; 43 minutes on 8
 cores):
 
     bash .ci/run

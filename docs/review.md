@@ -25,7 +25,7 @@ will cover it.
 | finding | test or run | figure | status |
 |---|---|---|---|
 | O1 ac bench input CM | `ac`: each input's DC path is 1 GH in series with V(vcmi) - V(vcm); prints the output CM error ocm_mv and the saturation margins of every ota_core device | tt: ocm_mv 0.005 mV | met |
-| O2 floating DC nodes | `loop`, `noise`: the hold as DC (benches/hold_dc.inc), 1 GH paths to the OTA inputs, DC-only CM servo (gain 30); a void op withholds | loop tt: icm_mv, ocm_mv 0.018 mV | met; the comparison with the end of a settle hold is not run (pending review_o2_op) |
+| O2 floating DC nodes | `loop`, `noise`: the hold as DC (benches/hold_dc.inc), 1 GH paths to the OTA inputs, DC-only CM servo (gain 30); a void op withholds. The comparison with the end of a settle hold: settle, ac and loop print op_xn_v, op_xp_v, op_incm_v (reported, not gated; the tail is not probed; noise runs at 125 C in the loop bench's environment) | CI's sign-off run, settle / ac / loop: tt xn 0.33557 / 0.33558 / 0.33558 V, xp 1.58186 / 1.58187 / 1.58187 V, input CM 0.86806 / 0.86773 / 0.86775 V; ss_cold xn 0.30459 / 0.30460 / 0.30460 V, xp 1.49940 / 1.49939 / 1.49939 V, input CM 0.89841 / 0.89786 / 0.89790 V: within 0.55 mV of the 10 mV asked | met for xn, xp and input CM; the tail open (pending review_o2_op) |
 | O3 C_U polarity | `boost`: sign_n, sign_p; the fault tests/faults/cu_reversed.patch (C_U reversed, redrawn and extracted) must fail doublet_ratio_n | sign_n = 1 at every corner, sign_p = 1 but at ss_cold (ill-conditioned: review_o3_sign); fault caught in the sign-off run (doublet_ratio_n 8.2 at tt on the drawn core) | met |
 | O4/B1 gain budget | `ac` at every corner; `boost` prints each booster's DC gain | sign-off run: gain 82.9 (ff_hot) to 109.9 dB (ss_cold); the drawn core alone at ff_hot 82.86 dB against the architecture's 83 | gain row met; own budget at ff_hot pending (ota_core:spec:core_gain_ff_hot) |
 | L1 switches at mid-supply | `switches`; `steps` (50 mV step) | sign-off run: ron_sampling at most 182 ohm, ron_flip at most 516 ohm (ss_hot); step_50mv 13.7-21.9 ns | met |
