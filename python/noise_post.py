@@ -243,23 +243,12 @@ def cp_from_tables(pair, volts, key, side_net):
     for d in pair:
         if d["g"] != side_net:
             continue
-        vd, vg, vs, vb = (volts[d[k]] for k in "dgsb")
+        vd, vg, vs, vb = (opcheck.node_volts(volts, d[k]) for k in "dgsb")
         dev = f"{d['type']}fet_01v8" + ("_lvt" if d["lvt"] else "")
         vgs, vds, vsb = vg - vs, vd - vs, vs - vb
         shift = opcheck.dvth(dev, key, vsb, d["l"]) if vsb > 0.005 else 0.0
         total += table_cgg(dev, key, vgs - shift, vds, d["l"]) * d["w"] * d["m"]
     return total
-
-
-def alias_flattened(volts, nodes):
-    """On a drawn core signoff probes a schematic net xota.xmain.tail as xota.xmain_tail, and
-    wrdata names the vector so: read such a net under its schematic name."""
-    for n in nodes:
-        head = OTA_INST + "."
-        if n not in volts and n.startswith(head):
-            alt = head + n[len(head):].replace(".", "_")
-            if alt in volts:
-                volts[n] = volts[alt]
 
 
 def table_key():
@@ -327,7 +316,6 @@ def main(argv):
     margins, cp_tab, margin_note = {}, None, None
     try:
         key = table_key()
-        alias_flattened(volts, opcheck.needed_nodes(devs))
         rows, least = opcheck.margins(devs, volts, key)
         opcheck.report(rows, least)
         margins = {g: 1000 * r["margin"] for g, r in least.items()}

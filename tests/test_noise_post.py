@@ -184,6 +184,7 @@ def test_decks_differ_only_in_the_ota_and_file_names():
 
 def test_flattened_probe_names_read_as_schematic_nets():
     volts = {"xota.xmain_tail": 0.25, "xota.xn_p": 0.4}
-    noise_post.alias_flattened(volts, ["xota.xmain.tail", "xota.xn_p", "xota.xbn.fp"])
-    assert volts["xota.xmain.tail"] == 0.25 and volts["xota.xn_p"] == 0.4
-    assert "xota.xbn.fp" not in volts
+    assert opcheck.node_volts(volts, "xota.xmain.tail") == 0.25
+    assert opcheck.node_volts(volts, "xota.xn_p") == 0.4
+    with pytest.raises(KeyError):
+        opcheck.node_volts(volts, "xota.xbn.fp")
