@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/th.toml
 CORNER  ?= tt
 BENCHES := settle settle_cu0 settle_2n ac loop boost sfdr sfdr_2n noise noise_cu0 offset steps \
-           switches stress logic
+           switches stress logic flow model
 
-.PHONY: all test tables plots gs layout extract signoff lock pending $(BENCHES) clean
+.PHONY: all test tables gs layout extract signoff datasheet lock pending $(BENCHES) clean
 
 all: test
 
@@ -20,13 +20,6 @@ tables:
 	$(PY) python/gmid.py --corner tt_27 tt_125 ss_m40 ss_125 ff_m40 ff_125 \
 	  --device nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt
 	$(PY) python/opcheck.py vth-tables --corner tt_27 tt_125 ss_m40 ss_125 ff_m40 ff_125
-
-# The README's settle plot, from the last sign-off run's record at tt (needs requirements-plot.txt).
-plots:
-	$(PY) python/plot_settle.py build/signoff/th/spec/settle/tt/settle.dat docs/settle_tt.png \
-	  "settle bench at tt (signoff run signoff/th.toml, extracted ota_core): 0.8 V step, 20 warm-up frames"
-	$(PY) python/plot_gs.py build/signoff/th/spec/ac/tt docs/gs_tt.png --corner tt --run "signoff run signoff/th.toml"
-	$(PY) layout/ota_core.py && $(PY) layout/plot_ota_core.py build/gds/ota_core.gds docs/ota_core_layout.png
 
 # G(s) of ota_core from the schematic's operating point at a corner, beside the ac bench's fit
 # and the boost bench's own-loop doublets (both benches run on the schematic, a few seconds
@@ -50,6 +43,45 @@ layout:
 extract: layout
 	$(SIGNOFF) extract signoff/ota_core.toml ota_core
 	$(PY) layout/merge_fingers.py build/extracted/ota_core.spice build/extracted/ota_core_sim.spice
+
+# The datasheet (docs/datasheet.md, python/datasheet.py) and its plots, from a sign-off run's
+# folders (default: those of the last `signoff run`, as CI leaves them). It first runs, on the
+# schematic, the benches of the datasheet's schematic column at tt and the noise bench at
+# ff_hot (its contributor groups need the schematic), and python/gs_op.py on the first's ac and
+# boost runs as `make gs` does. signoff sim exits 1 on a missed row as on a failed run, so its
+# status is not read here: the folders start empty, and datasheet.py stops with an error where a
+# folder lacks its values.csv, as the model's spectrum plot does where the model bench wrote no
+# spectrum. Needs matplotlib (requirements-plot.txt).
+DS_RUN   ?= build/signoff/th
+DS_CORE  ?= build/signoff/ota_core
+DS_DIR   ?= build/datasheet
+DS_DOCS  ?= docs
+DS_J     ?= 2
+DS_SCH_BENCHES ?= settle ac loop boost sfdr noise steps switches stress
+DS_MODEL_SPECTRUM ?= $(DS_RUN)/spec/model/tt/model_spectrum_nyq.txt
+DS_CMD   ?= signoff run $(CONFIG)
+
+datasheet:
+	$(PY) -m pip install -q -r requirements-plot.txt
+	rm -rf $(DS_DIR)/sch_tt $(DS_DIR)/noise_sch_ff_hot $(DS_DOCS)/sfdr_model_tt.png
+	mkdir -p $(DS_DIR)
+	-$(SIGNOFF) sim $(CONFIG) $(DS_SCH_BENCHES) --corner tt --schematic --samples 0 -j $(DS_J) --out $(DS_DIR)/sch_tt
+	-$(SIGNOFF) sim $(CONFIG) noise --corner ff_hot --schematic --samples 0 -j $(DS_J) --out $(DS_DIR)/noise_sch_ff_hot
+	$(PY) python/gs_op.py --corner tt --ac $(DS_DIR)/sch_tt/spec/ac/tt --boost $(DS_DIR)/sch_tt/spec/boost/tt > $(DS_DIR)/gs_tt.txt
+	$(PY) python/plot_settle.py $(DS_RUN)/spec/settle/tt/settle.dat $(DS_DOCS)/settle_tt.png \
+	  "settle bench at tt ($(DS_CMD), $(DS_RUN)): 0.8 V step, 20 warm-up frames"
+	$(PY) python/plot_settle_cu0.py $(DS_RUN)/spec/settle/tt/settle.dat \
+	  $(DS_RUN)/spec/settle_cu0/tt/settle_cu0.dat $(DS_DOCS)/settle_cu0_tt.png --corner tt --run "$(DS_CMD), $(DS_RUN)"
+	$(PY) python/plot_gs.py $(DS_RUN)/spec/ac/tt $(DS_DOCS)/gs_tt.png --corner tt --run "$(DS_CMD), $(DS_RUN)"
+	$(PY) python/plot_noise.py $(DS_DIR)/noise_sch_ff_hot/spec/noise/ff_hot_temp_125 $(DS_DOCS)/noise_ff_hot.png \
+	  --run "signoff sim $(CONFIG) noise --corner ff_hot --schematic, $(DS_DIR)/noise_sch_ff_hot"
+	$(PY) python/plot_sfdr_model.py $(DS_MODEL_SPECTRUM) $(DS_DOCS)/sfdr_model_tt.png --run "model bench at tt, $(DS_CMD), $(DS_MODEL_SPECTRUM)"
+	$(PY) layout/plot_ota_core.py build/gds/ota_core.gds $(DS_DOCS)/ota_core_layout.png
+	$(PY) python/datasheet.py $(DS_RUN) --core $(DS_CORE) --run-command "$(DS_CMD)" \
+	  --schematic $(DS_DIR)/sch_tt --noise $(DS_DIR)/noise_sch_ff_hot --gs $(DS_DIR)/gs_tt.txt \
+	  --schematic-command "signoff sim $(CONFIG) $(DS_SCH_BENCHES) --corner tt --schematic --samples 0 --out $(DS_DIR)/sch_tt" \
+	  --noise-command "signoff sim $(CONFIG) noise --corner ff_hot --schematic --samples 0 --out $(DS_DIR)/noise_sch_ff_hot" \
+	  --out $(DS_DOCS)/datasheet.md
 
 # One bench at one corner while designing: make settle CORNER=ss_hot
 $(BENCHES):

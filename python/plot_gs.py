@@ -17,6 +17,7 @@ from the run's, or a failed model run.
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -40,16 +41,26 @@ def run_netlist(folder):
     return "schematic" if any(".schematic." in n for n in names) else "extracted"
 
 
-def run_corner(folder):
-    """The corner named in the run's deck (its second line: '* run at CORNER, ...')."""
+def run_conditions(folder):
+    """(process, vdd, temp) named in the run's deck (its line '* run at PROCESS, VDD V, TEMP C, ...')."""
     path = os.path.join(folder, "run.sp")
     if not os.path.isfile(path):
         raise PostError(f"{path} not found")
     with open(path) as f:
         for line in f:
             if line.startswith("* run at "):
-                return line[len("* run at "):].split(",")[0].strip()
+                m = re.match(r"\* run at (\w+), ([-+0-9.]+) V, ([-+0-9.]+) C", line)
+                if not m:
+                    raise PostError(f"{path}: unparsed line {line.strip()!r}")
+                return m.group(1), float(m.group(2)), float(m.group(3))
     raise PostError(f"{path} names no corner")
+
+
+def same_corner(c, cond):
+    """True when the run's (process, vdd, temp) are those of corner c (signoff/th.limits.toml):
+    the deck names the process, not the corner (ff_hot runs 'at ff, 1.9 V, 125 C')."""
+    p, vdd, temp = cond
+    return p == c["process"] and abs(vdd - float(c["vdd"])) < 1e-9 and abs(temp - float(c["temp"])) < 1e-9
 
 
 def main(argv=None):
@@ -63,9 +74,10 @@ def main(argv=None):
     try:
         rec = read_complex(os.path.join(args.run_folder, "ac_ac0.dat"), ["ad"])
         c = gs_op.corner(args.corner)
-        rc = run_corner(args.run_folder)
-        if rc != args.corner:
-            raise PostError(f"the run in {args.run_folder} is at {rc}, not {args.corner}")
+        rc = run_conditions(args.run_folder)
+        if not same_corner(c, rc):
+            raise PostError(f"the run in {args.run_folder} is at {rc[0]}, {rc[1]:g} V, {rc[2]:g} C, "
+                            f"not at {args.corner} ({c['process']}, {c['vdd']} V, {c['temp']} C)")
         netlist = run_netlist(args.run_folder)
         deck = os.path.join(gs_op.ROOT, "benches", "ac.sp")
         mos, caps = opcheck.devices(deck), opcheck.devices(deck, kind="cap")

@@ -1,7 +1,17 @@
 `timescale 1ns/1ps
 // tb_th_clkgen: self-checking bench of rtl/th_clkgen.sv (Icarus Verilog, iverilog -g2012).
-// Run by benches/logic.sh. Prints one figure line "failures = N" and one line of what was
-// checked; each failed check prints a line starting with FAIL (no '=' in it).
+// Run by benches/logic.sh on the RTL, and by benches/gatelevel.sh on the flow's netlists
+// (synthesised and final) with the kit's cell models. Prints one figure line "failures = N"
+// and one line of what was checked; each failed check prints a line starting with FAIL (no
+// '=' in it).
+//
+// Parameters (iverilog -P): the RTL run keeps the defaults, where every output changes in the
+// same instant as its clk edge or rst_n fall. A gate-level run with the kit's functional
+// models (flip-flops with a unit delay, gates without) gives the outputs a delay and sets:
+//   TSAMPLE  sample instant after each clk rising edge (ns)
+//   TOUT     latest output change after a clk rising edge (ns); 0 = in the edge's instant
+//   TASYNC   time from rst_n's fall to the check of the reset state (ns)
+// with TOUT < TSAMPLE < period and TASYNC < half a period.
 //
 // Checks, each counted once per occurrence:
 //   - reset state p1 = p1e = p2 = 0, rst = 1 at every clk step while rst_n is low, from
@@ -16,8 +26,15 @@
 //     < p1 fall < p2 rise;
 //   - non-overlap: p2 never high together with p1 or p1e, checked on every change of any
 //     phase and at every clk step;
-//   - outputs change only at clk rising edges while rst_n is high (no output glitch).
-module tb_th_clkgen;
+//   - outputs change only at clk rising edges (within TOUT after one) while rst_n is high, and
+//     each output at most once a clk period (no output glitch);
+//   - no X or Z on any output (p1 p1e p2 rst) from the first reset state on: at every change
+//     of an output, at every clk step and at every check of the reset state.
+module tb_th_clkgen #(
+    parameter real TSAMPLE = 1.0,
+    parameter real TOUT    = 0.0,
+    parameter real TASYNC  = 0.01
+);
 
   localparam real TCLK = 6.25;  // 160 MHz
   localparam int  NFRAME_MAIN = 24;
@@ -42,7 +59,24 @@ module tb_th_clkgen;
     end
   endtask
 
+  // ---- no X or Z on an output once the first reset state is reached -----------------------
+  // The reduction XOR is x when any bit is x or z.
+  bit xz_armed = 1'b0;
+  function automatic bit outputs_known();
+    return (^{p1, p1e, p2, rst}) !== 1'bx;
+  endfunction
+  task automatic check_known(input string where);
+    check(outputs_known(), $sformatf("X or Z on an output (p1 p1e p2 rst = %b%b%b%b) %s",
+                                     p1, p1e, p2, rst, where));
+  endtask
+  always @(p1 or p1e or p2 or rst) begin
+    #0;
+    if (xz_armed) check_known("at an output change");
+  end
+
   // ---- clk edge index and the sample of every clk step ------------------------------------
+  realtime t_rstn_fall = 0.0;
+  always @(negedge rst_n) t_rstn_fall = $realtime;
   // Sampled 1 ns after each clk rising edge: n counts rising edges from time 0.
   int n = 0;
   logic [3:0] smp [0:4095];   // {p1, p1e, p2, rst} after edge n
@@ -50,11 +84,13 @@ module tb_th_clkgen;
 
   always @(posedge clk) begin
     n++;
-    #1.0;
+    #(TSAMPLE);
     smp[n]      = {p1, p1e, p2, rst};
     smp_rstn[n] = rst_n;
+    if (xz_armed) check_known("at a clk step");
     check(!(p2 && (p1 || p1e)), "overlap of p2 with p1/p1e at a clk step");
-    if (!rst_n)
+    // rst_n low for at least TASYNC (the reset's own way through a netlist)
+    if (!rst_n && $realtime - t_rstn_fall >= TASYNC)
       check(!p1 && !p1e && !p2 && rst, "reset state at a clk step while rst_n is low");
   end
 
@@ -65,10 +101,19 @@ module tb_th_clkgen;
   end
 
   // ---- outputs change only at clk rising edges while rst_n is high --------------------------
+  // within TOUT after the edge, and each output at most once a clk period
   realtime t_lastpos = 0.0;
-  always @(posedge clk) t_lastpos = $realtime;
+  int nch_p1 = 0, nch_p1e = 0, nch_p2 = 0, nch_rst = 0;
+  always @(posedge clk) begin
+    t_lastpos = $realtime;
+    nch_p1 = 0; nch_p1e = 0; nch_p2 = 0; nch_rst = 0;
+  end
   always @(p1 or p1e or p2 or rst)
-    if (rst_n) check($realtime == t_lastpos, "output change away from a clk rising edge");
+    if (rst_n) check($realtime - t_lastpos <= TOUT, "output change away from a clk rising edge");
+  always @(p1)  if (rst_n) begin nch_p1++;  check(nch_p1  <= 1, "p1 changes twice in a clk period");  end
+  always @(p1e) if (rst_n) begin nch_p1e++; check(nch_p1e <= 1, "p1e changes twice in a clk period"); end
+  always @(p2)  if (rst_n) begin nch_p2++;  check(nch_p2  <= 1, "p2 changes twice in a clk period");  end
+  always @(rst) if (rst_n) begin nch_rst++; check(nch_rst <= 1, "rst changes twice in a clk period"); end
 
   // ---- frame checks over samples [from, to) -------------------------------------------------
   // From release (sample index `from`, first clk edge with rst_n high) up to index `to`:
@@ -164,20 +209,26 @@ module tb_th_clkgen;
   // ---- asynchronous assertion: reset state right after rst_n falls -------------------------
   task automatic assert_reset_async(input string tag);
     rst_n = 1'b0;
-    #0.01;
+    #(TASYNC);
+    check_known({tag, ": after rst_n falls"});
     check(!p1 && !p1e && !p2 && rst, {tag, ": reset state not immediate when rst_n falls"});
   endtask
 
   // ---- stimulus ------------------------------------------------------------------------------
   int rel1, end1, rel2, end2, rel3, end3;
   initial begin
+    check(TOUT >= 0.0 && TOUT < TSAMPLE && TSAMPLE < TCLK && TASYNC > 0.0 && TASYNC < TCLK / 2.0,
+          $sformatf("bench parameters out of range: TSAMPLE %0.3f TOUT %0.3f TASYNC %0.3f",
+                    TSAMPLE, TOUT, TASYNC));
     // power-up under reset: rst_n goes from x to 0 at 1 ps, before any clk edge
     #0.001;
     rst_n = 1'b0;
-    #0.009;
+    #(TASYNC);
+    check_known("at power-up with rst_n low");
+    xz_armed = 1'b1;
     check(!p1 && !p1e && !p2 && rst, "power-up: reset state at time 0 with rst_n low");
-    // release at about 20 ns, away from a clk edge
-    #(20.0 - 0.01);
+    // release at 20 ns, away from a clk edge
+    #(20.0 - 0.001 - TASYNC);
     rst_n = 1'b1;
     rel1 = n + 1;
     repeat (NFRAME_MAIN * 32 + 40) @(posedge clk);
@@ -212,8 +263,8 @@ module tb_th_clkgen;
     check_run(rel2, end2, 3, "run 2 (after reset in track)");
     check_run(rel3, end3, 3, "run 3 (after reset in hold)");
 
-    $display("checked: %0d checks; reset state at power-up and after rst_n falls in track and in hold (immediate and at every clk step), first phase after each release is p1, tick table, edge order, 14-tick hold and p1e one tick before p1 in %0d frames, non-overlap of p2 with p1/p1e at every change and clk step, no output change away from clk edges",
-             nchecks, nframes_checked);
+    $display("checked: %0d checks; reset state at power-up and after rst_n falls in track and in hold (within %0.3f ns and at every clk step), first phase after each release is p1, tick table, edge order, 14-tick hold and p1e one tick before p1 in %0d frames, non-overlap of p2 with p1/p1e at every change and clk step, no output change away from clk edges (within %0.3f ns) nor twice a period, no X or Z on an output after the first reset state",
+             nchecks, TASYNC, nframes_checked, TOUT);
     $display("failures = %0d", failures);
     $finish;
   end

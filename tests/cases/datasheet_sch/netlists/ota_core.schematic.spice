@@ -1,0 +1,1 @@
+* synthetic stand-in for tests/test_datasheet.py: the file name says the schematic was simulated

@@ -27,12 +27,15 @@ and 4). The OTA (`ota_core`) is a block of its own, for the 1.5-bit pipeline MDA
 ## Results
 
 Figures of CI's sign-off run (`bash .ci/run`, that is `signoff run signoff/th.toml -j 8` after
-`make extract`) on a clean clone, 2026-12-25, 43 minutes on 8 cores: every row on the extracted ota_core (Magic's
+`make extract`) on a clean clone, 2026-12-25, 68 minutes on 8 cores with the datasheet (an earlier run of the
+same sign-off gave the same figures in 56 minutes): every row on the extracted ota_core (Magic's
 extraction, capacitance, its parallel fingers merged into m copies by
 `layout/merge_fingers.py`), the other cells (cmfb_sc, bias, sw_boot) as schematics with the
 wire loads of `benches/wires.inc`. Corners: tt 1.8 V 27 C; ss_cold 1.7 V -40 C; ss_hot 1.7 V
 125 C; ff_cold 1.9 V -40 C; ff_hot 1.9 V 125 C; the snr rows at 125 C at each. Missed rows
-stand in `signoff/pending` with their figures and attempts.
+stand in `signoff/pending` with their figures and attempts. The datasheet,
+[docs/datasheet.md](docs/datasheet.md), holds every row at every corner with its schematic
+column at tt, and the main curves; `make datasheet` writes it from a sign-off run.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -45,7 +48,7 @@ stand in `signoff/pending` with their figures and attempts.
 | sfdr, 1.2 Vpp at 31/64 fs (>= 70 dB) | 98.1 | 101.2 | 94.3 | 91.0 | 90.5 | met |
 | snr at 125 C, estimate (>= 67 dB) | 67.80 | 67.96 | 67.96 | 67.67 | 67.67 | met |
 | power at tt (<= 2.5 mW) | 1.98 | | | | | met |
-| model_settle (<= 10 %) | not built | | | | | pending (next issue) |
+| model_settle, model against transistors, 0.8 V step (<= 10 %) | 0.86 | | | | | met |
 | stretch: sfdr (>= 78 dB at tt) | 98.1 | | | | | met |
 | stretch: settle (<= 50 ns at tt) | 34.05 | | | | | met |
 | reported: settle_cu0 (ns), C_U = 0, schematic ota_core | 27.48 | 27.22 | 32.66 | 20.79 | 27.68 | reported |
@@ -64,6 +67,11 @@ stand in `signoff/pending` with their figures and attempts.
 | own: ron_sampling / ron_flip (<= 400 / 3000 ohm) | 118 / 319 | 116 / 317 | 182 / 516 | 63 / 212 | 159 / 428 | met |
 | own: snr_cu0 at 125 C (reported) | 68.31 | 68.46 | 68.46 | 68.15 | 68.15 | reported |
 | own: logic_failures (= 0, once) | 0 | | | | | met |
+| own: model_settle_050mv, 50 mV step (<= 10 %) | 4.21 | | | | | met |
+| own: model_gap_800mv / model_gap_050mv, waveform gap over the linear tail in 80 uV units (<= 25 / 1.5625) | 22.17 / 1.13 | | | | | met |
+| reported: the model's long records, 4096 samples: sfdr / snr near Nyquist; at 123 kHz (dB) | 93.1 / 69.05; 92.9 / 69.00 | | | | | reported |
+| own: th_clkgen hardened, setup / hold slack at the flow's slow and fast corners (>= 0 ns, once) | slow 0.649 / 0.652, fast 1.790 / 0.164 | | | | | met |
+| own: th_clkgen DRC violations, STA issues (= 0); gate-level failures, synthesised / final (= 0); cells | 0, 0; 0 / 0; 42 | | | | | met |
 
 The drawn core alone (`signoff run signoff/ota_core.toml` in the same CI run): DRC clean in
 Magic and in KLayout's deck, LVS clean in netgen, extraction, its layout fault caught;
@@ -86,13 +94,29 @@ against the sign-off run):
 
 settle_cu0 has no drawn variant: it is the schematic figure in both columns' comparisons.
 
+The model (`rtl/th_model.sv`, bench `model` at tt) takes every parameter from its own runs of
+the block decks: the loop bench's T(s) fitted and its closed-loop modes (the roots of 1 + T,
+with boost_n's doublet), the ac bench's gain at VCM and at +/-0.3 V, an open-loop run of
+ota_core for the slew rate (65.0 V/us) and, from the same run's release, the boosters' recovery,
+a flip-switch deck for the switch's turn-on, and the noise bench. It settles the 0.8 V step in
+33.75 ns against the transistors' 34.05 ns, the 50 mV step in 16.35 against 17.07 ns. Its long
+records' SNR (69.05 and 69.00 dB) agrees with the noise bench's estimate at tt (69.06 dB), which
+checks the model's noise code, not the circuit; its SFDR is noise-limited (its one static
+nonlinearity is the gain's fall at +/-0.3 V). The gap rows' window and limits were set after the
+nominal and the doublet-fault figures were seen (docs/review.md, V5).
+
+The phase generator is hardened by the stock OpenROAD flow on the kit's hd cells (`flow/`, bench
+`flow`): its timing is judged at ss 1.60 V 100 C and ff 1.95 V -40 C, the kit's nearest views
+outside 1.7-1.9 V; the kit has no 125 C view of these cells, so 100-125 C is not timed (setup
+slack at the slow view 0.65 ns of 6.25 ns).
+
 Settling with C_U against without (settle against settle_cu0, same run): C_U costs 6.6 ns at
 tt; the boosters' recovery after slewing, not the doublet, sets it (`signoff/pending`,
 review_b4_cu, and `docs/failures.md`, entry 33).
 
 ![settle at tt](docs/settle_tt.png)
 
-The settle bench's record at tt of the sign-off run (`make plots`: `python3
+The settle bench's record at tt of the sign-off run (`make datasheet`: `python3
 python/plot_settle.py build/signoff/th/spec/settle/tt/settle.dat docs/settle_tt.png ...`, with
 matplotlib from `requirements-plot.txt`): the outputs sit shorted at 0 V in each track, the
 sign of the held step alternates through the 20 warm-up frames, and the measured hold settles
@@ -102,8 +126,8 @@ to 0.01 % in 34.0 ns.
 
 G(s) (python/gs.py, the reference paper's open-loop model with C_U a parameter, fed by the
 schematic's operating point through `make gs`) against the ac bench's response at tt
-(`signoff sim signoff/th.toml ac --corner tt --schematic`, drawn by `python3
-python/plot_gs.py`): they agree in gain and phase to about 500 MHz. C_U is sized with G(s):
+(the plot: the sign-off run's ac bench on the extracted core at tt, drawn by `python3
+python/plot_gs.py` in `make datasheet`): they agree in gain and phase to about 500 MHz. C_U is sized with G(s):
 boost_n n = 1.0 (231 fF), boost_p n = 1.8 (400 fF), for the doublet at 1.75-1.8 f_u at tt.
 
 ![the drawn ota_core](docs/ota_core_layout.png)
@@ -122,8 +146,8 @@ cmfb_sc, bias and the main tail under 1e-14; flicker 2.0e-9 of the total. With C
 ## Commands
 
 Set up and run the sign-off (installs what it uses, runs the tests, draws and extracts
-ota_core, runs both sign-offs at every corner, and prints the pending list; 43 minutes on 8
-cores):
+ota_core, runs both sign-offs at every corner, writes the datasheet, and prints the pending
+list; 56 to 68 minutes on 8 cores):
 
     bash .ci/run
 
@@ -135,7 +159,8 @@ known-answer tests of the FFT, settling, G(s) and fit code and the netlist check
 While designing: one bench at one corner, `signoff sim signoff/th.toml BENCH --corner tt`
 (`--schematic` for the schematic ota_core; `make BENCH CORNER=tt`); the drawn core, `make
 layout` and `make extract`; G(s) from an operating point beside both benches' doublets, `make
-gs CORNER=tt`; the gm/ID tables, `make tables`.
+gs CORNER=tt`; the gm/ID tables, `make tables`; the datasheet and its plots from the last
+sign-off run, `make datasheet`.
 
 ## Sign-off
 
@@ -152,10 +177,12 @@ is listed in `signoff/pending`, with its figure and reason; it is not a sign-off
 |---|---|
 | `ip/` | one block a file: ota_main, boost_n, boost_p, cu_pair, ota_core, bias, cmfb_sc, sw_boot, th_core |
 | `rtl/th_clkgen.sv` | the phase generator (synthesisable SystemVerilog); its bench `tests/tb_th_clkgen.sv` |
+| `rtl/th_model.sv` | the real-number model of th_core (Icarus); its bench `tests/tb_th_model.sv`, driven by `python/model_bench.py` |
+| `flow/` | th_clkgen through OpenROAD-flow-scripts on sky130hd: config.mk, the SDC, the post-tree repair and the per-corner STA scripts |
 | `benches/` | plain ngspice decks, one a bench, and their includes |
 | `python/` | gm/ID sweeps, settling and spectrum code, G(s) (`gs.py`, `gs_op.py`) and the rational fit (`pzfit.py`), the benches' post scripts and their operating-point checks (`opcheck.py`) |
 | `tables/` | gm/ID tables (generated by `python/gmid.py`) and threshold tables (by `python/opcheck.py vth-tables`); each file's first line names its command |
 | `tests/` | pytest known-answer tests; `tests/cases/` their synthetic inputs and generators, `tests/fixtures/` the reference paper's worked example, `tests/faults/` the planted faults (patches) |
 | `layout/` | the drawn ota_core: `ota_core.py` (gdstk) and its placement table, `merge_fingers.py` (the extraction's fingers as m copies, for simulation), the layout plot |
 | `signoff/` | the sign-off configurations `th.toml` and `ota_core.toml`, the locked limits, the pending list |
-| `docs/` | `failures.md` (design failures met), `review.md` (design-review findings, the second review's cases, and their runs), plots |
+| `docs/` | `datasheet.md` (generated by `python/datasheet.py`), `failures.md` (design failures met), `review.md` (design-review findings, the second review's cases, and their runs), plots |

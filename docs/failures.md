@@ -208,3 +208,44 @@ showed it. Scratch runs lie in `build/work/<worker>/` (not committed); sign-off 
     scale), and those 16-sample windows cover different phases. Fix: the test compares the
     record's halves, which hold the same |vod| values sample by sample (31 cycles in 64
     samples): 0.5 uV at tt. Run: `sfdr` at tt.
+44. **The phase generator's port buffers were delay cells** (buffer_ports put
+    clkdlybuf4s15_1 on every port: 0.64 ns and a 0.34 ns slew on each output at the slow
+    corner, 0.39 ns of setup slack left). Cause: the flow's default choice of port buffer. Fix:
+    `BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4` in flow/config.mk (setup slack at
+    slow 0.65 ns). Run: the flow in a scratch folder (`make -f $FLOW_HOME/Makefile
+    DESIGN_CONFIG=flow/config.mk`), then flow/sta_corner.tcl at slow.
+45. **The gate-level run of the synthesised netlist printed failures = 1** ("reset state at a
+    clk step while rst_n is low", 0.8 ns after rst_n fell, where the netlist's reset takes
+    2 ns). Cause: the self-checking bench assumed outputs that change in the instant of their
+    edge. Fix: the bench takes TSAMPLE, TOUT and TASYNC as parameters (the RTL keeps the old
+    instants; benches/gatelevel.sh sets 3, 2 and 2.5 ns for the kit's unit-delay models). Run:
+    `bash benches/gatelevel.sh` on the flow's 1_2_yosys.v.
+46. **The flow bench's figure reader took "INF" for a slack.** Cause: a float parse of the
+    report line. Fix: a non-finite figure, or a slack over 100 ns (no path timed), is an error
+    and the bench exits non-zero. Run: `python3 -m pytest tests/test_flow_benches.py`.
+47. **The Bode plot refused every corner but tt** ("at ff, not ff_hot"). Cause: python/plot_gs.py
+    compared the deck's process name with the corner's name. Fix: it compares process, VDD and
+    temperature. Run: `signoff sim signoff/th.toml ac --corner ff_hot`, then plot_gs.py.
+48. **The model's loop-gain fit from 100 kHz gave spurious pole-zero pairs** (stalled near 3e-3,
+    or met 1e-4 only with pairs cancelling at 19 and 131 MHz; the 10-digit records failed the
+    1e-4 tolerance outright). Cause: the loop's near-integrator below 1 MHz against a fit
+    weighted over six decades. Fix: T(s) is fitted from 1 MHz to 2 GHz (order 5, 3e-4 at tt); the
+    held value takes its gain from the ac bench. Run: the model bench at tt (`signoff sim
+    signoff/th.toml model --corner tt`), first version.
+49. **The model bench's block decks failed on the extracted core** ("no such vector
+    xo.xbn.cmc"). Cause: signoff renames inner nets to the extraction's flat names only in its
+    own decks, not in a command's. Fix: python/model_bench.py renames them itself when the
+    netlist holds ota_core as an extraction. Run: the model bench at tt.
+50. **The model's long records took over 10 minutes in Icarus** at 1 ns output steps. Cause:
+    the booster-recovery convolution summed every bin at every step. Fix: past its last bin the
+    recovery is a modal sum; the tone records update every 4 ns (25 s a record). Run: the model
+    bench at tt.
+51. **A sharp slew-to-linear hand-over gave settle_err_pct 1.74 % but a 1020-unit waveform gap.**
+    Cause: the input pair's current does not switch from full to linear at one error. Fix: the
+    tanh law of the differential pair, with a closed form for the error, until |e| = E_lin/2
+    (0.86 %); a release at half the pair's current was tried and not kept (7.2 %, gap 736). Run:
+    the model bench at tt.
+52. **A waveform gap measured from the 10 % point would have missed the doublet fault** (704
+    units nominal against 754 with the doublets dropped: the large-signal overshoot's timing
+    dominates it). Fix: the gap window opens at the transistor's last exit from 1 % of the step.
+    Run: the model bench at tt, nominal and under tests/faults/model_no_doublet.patch.

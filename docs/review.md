@@ -14,7 +14,10 @@ will cover it.
 1. **The model's settling row has only an upper bound.** Held: with the error signed as
    100 x (model - transistor) / transistor, a model that settles much too fast prints a large
    negative figure and passes. Rule for the model bench: settle_err_pct = 100 x |model -
-   transistor| / transistor. The model is not built yet (pending: th_model, th:spec:model_settle).
+   transistor| / transistor. Covered: the model bench prints the absolute value, for the 0.8 V
+   step (row model_settle) and for a 50 mV step (row model_settle_050mv). CI's sign-off run at
+   tt: 0.862 % (model 33.753 ns against the transistors' 34.046 ns) and 4.207 % (16.352 against
+   17.071 ns); met.
 2. **G(s) is never compared with the ngspice response.** Held; now covered: python/gs.py with
    its known-answer tests (`make test`), `make gs CORNER=C` (G(s) from the operating point
    beside the ac fit and each booster's own loop), the rows doublet_ratio_n and doublet_ratio_p
@@ -46,4 +49,4 @@ will cover it.
 | V2 noise target | the impedance level doubled (gm and C_Leff), then C_U by G(s); `noise` by contributor | 125 C, schematic: snr 67.52 (ff_hot) to 67.83 dB (ss_hot) | met |
 | V3 output CM row needs CM gain | as R7 | | pending (th:spec:cm_mismatch) |
 | V4 drawing while resizing | layout/ota_core.py reads the sizes from ip/ and the placement from one table; the final draw after the device list was frozen (the resize to twice the impedance level was a rerun with eight output MIM units added to the table) | area 17173 um2; DRC, LVS clean (`signoff run signoff/ota_core.toml`) | met |
-| V5 model tail | for the model (next issue) | | th_model |
+| V5 model tail | `model` (command bench at tt): the linear part from the closed-loop modes of the loop bench's fitted T(s) (roots of 1 + T and their residues, boost_n's doublet among them; boost_p's, gamma 1.02 in its own loop, is not resolved in the hold's T); slew rate and booster recovery from an open-loop run of ota_core, never from settle or steps; rows model_settle, model_settle_050mv, model_gap_800mv, model_gap_050mv (largest waveform gap over the linear tail, from the transistor's last exit from 1 % of the step, in 80 uV units; limit a quarter of that 1 % error, set after the nominal and the doublet-fault figures were seen); faults model_slew_half (aimed at model_settle) and model_no_doublet (aimed at model_gap_050mv) | CI's sign-off run, tt: settle_err 0.862 % and 4.207 %, gap 22.17 and 1.13 units; faults caught in the same run: slew halved, model_settle 34.571 %; doublets dropped, model_gap_050mv 3.684 (model_settle under that patch was 8.3 % in a `signoff sim` at tt on a patched copy: the 10 % row alone misses it, as V5 foresaw) | met |
