@@ -2,7 +2,7 @@
 
 Usage: python3 layout/plot_ota_core.py GDS PNG [--dpi N] [--box x0 y0 x1 y1]
 The PNG's text names this script, and its metadata (Software, Description) the command and the
-GDS; docs/ota_core_layout.png is made by `make plots`.
+GDS; docs/ota_core_layout.png is made by `make datasheet`.
 """
 import argparse
 import sys

@@ -282,7 +282,7 @@ def post_loop(folder):
         reasons.append(f"OTA input CM {icm:.2f} mV off vcmi (the 1 GH DC paths did not hold)")
     r = read_complex(os.path.join(folder, "loop.dat"), ["vx1", "ix1", "vx2", "ix2"])
     # Tian at the OTA outputs: x = OTA output side of the probe; run 1 voltage, run 2 current
-    t = -1.0 / (1.0 - 1.0 / (2.0 * (r["ix1"] * r["vx2"] - r["vx1"] * r["ix2"]) + r["vx1"] + r["ix2"]))
+    t = tian(r["vx1"], r["ix1"], r["vx2"], r["ix2"])
     fc, n_c = crossing(r["f"], t)
     pm = pm_at(r["f"], t, fc)
     print(f"loop gain at {r['f'][0]:.3g} Hz: {20 * math.log10(abs(t[0])):.2f} dB; "

@@ -147,17 +147,16 @@ def check_log(path):
     return None
 
 
-def ngspice(folder, timeout_min=30):
-    """Run folder/run.sp in folder (one thread: the decks set num_threads=1)."""
+def ngspice(folder):
+    """Run folder/run.sp in folder (one thread: the decks set num_threads=1). The bench's
+    time is bounded by signoff (the bench's minutes), not here."""
     log = os.path.join(folder, "run.log")
     with open(log, "w") as f:
         try:
             r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=f,
-                               stderr=subprocess.STDOUT, timeout=timeout_min * 60)
+                               stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise BenchError("ngspice not found on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice in {folder} ran past {timeout_min} minutes") from None
     if r.returncode != 0:
         raise BenchError(f"ngspice failed in {folder} (exit {r.returncode}); see {log}")
     bad = check_log(log)
@@ -251,6 +250,9 @@ def parameters(base, header, netlist, corner):
         if abs(sr_new - sr) < 1e-6 * sr:
             break
         sr = sr_new
+    else:
+        raise BenchError("the slew rate did not converge in 20 iterations (the release level "
+                         f"moves with it): last {sr / 1e6:.4g} and {sr_new / 1e6:.4g} V/us")
     sr = sr_new
     e_lin = sr / k
     t_d = mp.ramp_delay(m, k)
@@ -275,7 +277,7 @@ def parameters(base, header, netlist, corner):
                              (boost["f_pd_p_mhz"] * 1e6, boost["f_zd_p_mhz"] * 1e6)])
     p = {"corner": corner, "q": q, "b": b, "a": a, "g": g,
          "s_ref": tables["ref"], "s_half": tables["half"], "t_on": t_on, "k_ff": k_ff,
-         "sr": sr, "e_lin": e_lin, "e_rel": mp.REL * e_lin, "e_hand": e_hand, "k_gbw": k, "h0": t0 / (1 + t0), "a3": a3, "inv_1pt0": 1 / (1 + t0),
+         "sr": sr, "e_lin": e_lin, "e_rel": mp.REL * e_lin, "e_hand": e_hand, "k_gbw": k, "a3": a3, "inv_1pt0": 1 / (1 + t0),
          "ts_ref": ts["ref"], "ts_half": ts["half"], "dt_bin": mp.DT_BIN,
          "offset": lop["outp"] - lop["outn"],
          "ocm": 0.5 * (lop["outp"] + lop["outn"]) - lop["vcm"],
@@ -311,20 +313,19 @@ def run_model(folder, svh, args, out):
     in folder, and run it with args; out is the record it writes."""
     vvp = os.path.join(folder, "tb_th_model.vvp")
     if not os.path.isfile(vvp):
-        for tool in ("iverilog", "vvp"):
-            if subprocess.run(["which", tool], capture_output=True).returncode != 0:
-                raise BenchError(f"{tool} not found on PATH")
         r = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", folder, "-o", vvp,
                             os.path.join(ROOT, "rtl", "th_model.sv"),
                             os.path.join(ROOT, "tests", "tb_th_model.sv")],
                            capture_output=True, text=True)
         if r.returncode != 0:
             raise BenchError(f"iverilog failed: {r.stderr.strip()[-600:]}")
+    if os.path.exists(out):
+        os.remove(out)
     r = subprocess.run(["vvp", "-n", vvp] + args + [f"+out={out}"], cwd=folder,
-                       capture_output=True, text=True, timeout=1800)
+                       capture_output=True, text=True)
     with open(os.path.join(folder, os.path.basename(out) + ".log"), "w") as f:
         f.write(r.stdout + r.stderr)
-    if r.returncode != 0 or "$finish called" not in (r.stdout + r.stderr) and not os.path.isfile(out):
+    if r.returncode != 0:
         raise BenchError(f"the model's run {args} failed: {(r.stdout + r.stderr).strip()[-400:]}")
     if not os.path.isfile(out):
         raise BenchError(f"the model's run {args} wrote no {out}")

@@ -46,6 +46,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import boost_post  # noqa: E402
+import noise_post  # noqa: E402
 import opcheck  # noqa: E402
 import pzfit  # noqa: E402
 
@@ -76,17 +78,16 @@ class ParamError(RuntimeError):
 # ---- the loop -----------------------------------------------------------------------------
 
 def loop_gain(path):
-    """f, T(j 2 pi f) from loop.dat (Tian's formula as python/boost_post.py post_loop)."""
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != 9 or data.shape[0] < 20:
-        raise ParamError(f"{path}: {data.shape} is not the loop bench's record")
-    f = data[:, 0]
-    c = [data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i] for i in range(4)]
-    vx1, ix1, vx2, ix2 = c
-    t = -1.0 / (1.0 - 1.0 / (2.0 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
+    """f, T(j 2 pi f) from loop.dat: the loop bench's record and Tian's formula, read as
+    python/boost_post.py's post_loop reads them."""
+    try:
+        r = boost_post.read_complex(path, ["vx1", "ix1", "vx2", "ix2"])
+    except boost_post.PostError as e:
+        raise ParamError(str(e)) from e
+    t = boost_post.tian(r["vx1"], r["ix1"], r["vx2"], r["ix2"])
     if not np.all(np.isfinite(t)):
         raise ParamError(f"{path}: T is not finite")
-    return f, t
+    return r["f"], t
 
 
 def gbw(f, t, band=K_BAND):
@@ -141,24 +142,6 @@ def step_modes(m):
     """Error of a unit step from rest, normalised to e(0) = 1: q, b."""
     q, c, e_inf = modal_error(m, np.zeros(len(m.poles), complex), 1.0)
     return q, c / np.sum(c).real
-
-
-def slew_time(m, e_lin, v):
-    """Slewing time of the loop with its input clipped at e_lin from rest: the first t where
-    v - y(t) = e_lin, y(t) = e_lin (d + sum r_i (e^(p_i t) - 1)/p_i)."""
-    def y(t):
-        return (e_lin * (m.d + np.sum(m.residues * np.expm1(m.poles * t) / m.poles))).real
-    if v <= e_lin:
-        return 0.0
-    lo, hi = 0.0, 1e-9
-    while y(hi) < v - e_lin:
-        hi *= 2
-        if hi > 1e-5:
-            raise ParamError("the clipped loop never reaches the hand-over level")
-    for _ in range(100):
-        mid = 0.5 * (lo + hi)
-        lo, hi = (mid, hi) if y(mid) < v - e_lin else (lo, mid)
-    return 0.5 * (lo + hi)
 
 
 def tanh_error(e0, e_lin, k, t):
@@ -231,15 +214,12 @@ def disturbance(t, v, t_rel, sr, t_d, dt=DT_BIN, n=N_BIN):
 
 
 def read_print(path):
-    """name = value lines of an ngspice print."""
-    if not os.path.isfile(path):
-        raise ParamError(f"{path} not found")
-    out = {}
-    for line in open(path):
-        if "=" in line:
-            k, v = line.split("=", 1)
-            out[k.strip()] = float(v.split()[0])
-    return out
+    """name = value lines of an ngspice print: python/noise_post.py's reader (any other
+    non-blank line is an error)."""
+    try:
+        return noise_post.read_print(path)
+    except noise_post.PostError as e:
+        raise ParamError(str(e)) from e
 
 
 def switch_delay(path):
@@ -270,9 +250,8 @@ def write_svh(p, path, generator="python/model_params.py (model bench)"):
             ("e_rel", "REL E_lin: the error at the open-loop release (REL = 1), V"),
             ("e_hand", "E_lin / 2: hand-over to the linear modes, V"),
             ("k_gbw", "loop bench: K = beta w_u, 1/s"),
-            ("h0", "ac bench gain_db, noise bench Cp: T0/(1 + T0), T0 = A0 beta"),
             ("a3", "ac bench gain_pm03_db: relative change of 1/T0 at 0.6 V differential"),
-            ("inv_1pt0", "1/(1 + T0)"),
+            ("inv_1pt0", "ac bench gain_db, noise bench Cp: 1/(1 + T0), T0 = A0 beta"),
             ("ts_ref", "time to the release (|e| down to e_rel) of the 0.8 V step in the model, s"),
             ("ts_half", "time to the release of the 0.4 V step in the model, s"),
             ("dt_bin", "bin width of the disturbance tables, s"),

@@ -69,7 +69,7 @@ module th_model (
   real a_re[0:NMAX-1], a_im[0:NMAX-1];
   real g_re[0:NMAX-1], g_im[0:NMAX-1];
   real s_ref[0:BMAX-1], s_half[0:BMAX-1];
-  real t_on, k_ff, sr, e_lin, e_rel, e_hand, k_gbw, h0, a3, inv_1pt0, ts_ref, ts_half, dt_bin;
+  real t_on, k_ff, sr, e_lin, e_rel, e_hand, k_gbw, a3, inv_1pt0, ts_ref, ts_half, dt_bin;
   real offset, ocm, sd_samp, sd_hold;
 
   // ---- state ----
@@ -184,15 +184,14 @@ module th_model (
   end
 
   always @(posedge p2) begin
-    real w, lin, sr_acc, si_acc, x0, x1;
+    real w, sr_acc, si_acc, x0, x1;
     integer j, k2;
     t_hold = $realtime * 1.0e-9;
     e0 = v_s * (1.0 - k_ff);
     sgn = (e0 >= 0.0) ? 1.0 : -1.0;
     tau_s = (fabs(e0) > e_rel) ? $ln($sinh(fabs(e0) / e_lin) / $sinh(e_rel / e_lin)) / k_gbw : 0.0;
     tau_h = (fabs(e0) > e_hand) ? $ln($sinh(fabs(e0) / e_lin) / $sinh(e_hand / e_lin)) / k_gbw : 0.0;
-    lin = 1.0 / (1.0 + inv_1pt0 * (1.0 + a3 * (v_s / 0.6) * (v_s / 0.6)));
-    h0v = lin;
+    h0v = 1.0 / (1.0 + inv_1pt0 * (1.0 + a3 * (v_s / 0.6) * (v_s / 0.6)));
     n_hold = (noise_on != 0) ? sd_hold * gauss() : 0.0;
     // disturbance bins for this slewing time: 0 without slewing, linear in tau_s up to the
     // 0.4 V release, between the two releases, the 0.8 V release's beyond it

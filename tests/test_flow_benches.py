@@ -59,22 +59,16 @@ def test_rtl_passes_with_gate_level_settings(tmp_path):
     assert failures == 0, fails[:10]
 
 
-def test_x_on_an_output_is_caught(tmp_path):
+@pytest.mark.parametrize("old, new", [
     # p1e becomes x for one tick of each frame (tick 7, inside the track phase)
-    text = edit(RTL.read_text(),
-                "p1e  <= (tick_next >= 5'd1)  && (tick_next <= 5'd15);",
-                "p1e  <= (tick_next == 5'd7) ? 1'bx : (tick_next >= 5'd1) && (tick_next <= 5'd15);")
-    failures, fails = run_bench(text, tmp_path)
-    assert failures > 0
-    assert any("X or Z on an output" in line for line in fails)
-
-
-def test_z_on_an_output_is_caught(tmp_path):
+    ("p1e  <= (tick_next >= 5'd1)  && (tick_next <= 5'd15);",
+     "p1e  <= (tick_next == 5'd7) ? 1'bx : (tick_next >= 5'd1) && (tick_next <= 5'd15);"),
     # p2 floats (z) for one tick of each frame (tick 20, in the hold phase)
-    text = edit(RTL.read_text(),
-                "p2   <= (tick_next >= 5'd18);",
-                "p2   <= (tick_next == 5'd20) ? 1'bz : (tick_next >= 5'd18);")
-    failures, fails = run_bench(text, tmp_path)
+    ("p2   <= (tick_next >= 5'd18);",
+     "p2   <= (tick_next == 5'd20) ? 1'bz : (tick_next >= 5'd18);"),
+], ids=["x_on_p1e", "z_on_p2"])
+def test_x_or_z_on_an_output_is_caught(tmp_path, old, new):
+    failures, fails = run_bench(edit(RTL.read_text(), old, new), tmp_path)
     assert failures > 0
     assert any("X or Z on an output" in line for line in fails)
 

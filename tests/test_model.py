@@ -179,16 +179,18 @@ def test_compare_known_shift(tmp_path):
     assert r["gap_from_ns"] == pytest.approx(2.5 * math.log(100), abs=0.15)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
 def test_model_linear_step_closed_form(tmp_path):
     """th_model with one mode, no slewing, no feed-through, no recovery: the 50 mV step is
-    H0 V (1 - e^(-K tau)) after t_on."""
+    H0 V (1 - e^(-K tau)) after t_on. Icarus Verilog must be on PATH: without it the test
+    fails, it does not skip."""
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} not on PATH: the model cannot run"
     k, t_on, h0inv = 4e8, 0.5e-9, 1e-5
     svh = tmp_path / "th_model_params.svh"
     svh.write_text("\n".join([
         "n_q = 1; n_bin = 1;",
         f"t_on = {t_on}; k_ff = 0.0; sr = 1e9; e_lin = 10.0; e_hand = 5.0; k_gbw = {k};",
-        f"h0 = 1.0; a3 = 0.0; inv_1pt0 = {h0inv}; ts_ref = 2e-9; ts_half = 1e-9; dt_bin = 0.25e-9;",
+        f"a3 = 0.0; inv_1pt0 = {h0inv}; ts_ref = 2e-9; ts_half = 1e-9; dt_bin = 0.25e-9;",
         "offset = 0.0; ocm = 0.0; sd_samp = 0.0; sd_hold = 0.0;",
         f"q_re[0] = {-k}; q_im[0] = 0.0;",
         "b_re[0] = 1.0; b_im[0] = 0.0; a_re[0] = 1.0; a_im[0] = 0.0;",
