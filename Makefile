@@ -3,10 +3,10 @@ PY      ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/th.toml
 CORNER  ?= tt
-BENCHES := settle settle_cu0 settle_2n ac loop boost sfdr sfdr_2n noise noise_cu0 offset steps \
+BENCHES := settle settle_cu0 settle_2n ac loop cm_loop boost sfdr noise noise_cu0 offset steps \
            switches stress logic flow model
 
-.PHONY: all test tables gs layout extract signoff datasheet lock pending $(BENCHES) clean
+.PHONY: all test tables gs layout extract signoff datasheet sweeps warmup sfdr-long lock pending $(BENCHES) clean
 
 all: test
 
@@ -57,7 +57,7 @@ DS_CORE  ?= build/signoff/ota_core
 DS_DIR   ?= build/datasheet
 DS_DOCS  ?= docs
 DS_J     ?= 2
-DS_SCH_BENCHES ?= settle ac loop boost sfdr noise steps switches stress
+DS_SCH_BENCHES ?= settle ac loop boost cm_loop noise switches
 DS_MODEL_SPECTRUM ?= $(DS_RUN)/spec/model/tt/model_spectrum_nyq.txt
 DS_CMD   ?= signoff run $(CONFIG)
 
@@ -69,7 +69,7 @@ datasheet:
 	-$(SIGNOFF) sim $(CONFIG) noise --corner ff_hot --schematic --samples 0 -j $(DS_J) --out $(DS_DIR)/noise_sch_ff_hot
 	$(PY) python/gs_op.py --corner tt --ac $(DS_DIR)/sch_tt/spec/ac/tt --boost $(DS_DIR)/sch_tt/spec/boost/tt > $(DS_DIR)/gs_tt.txt
 	$(PY) python/plot_settle.py $(DS_RUN)/spec/settle/tt/settle.dat $(DS_DOCS)/settle_tt.png \
-	  "settle bench at tt ($(DS_CMD), $(DS_RUN)): 0.8 V step, 20 warm-up frames"
+	  "settle bench at tt ($(DS_CMD), $(DS_RUN)): 0.8 V step, 8 warm-up frames"
 	$(PY) python/plot_settle_cu0.py $(DS_RUN)/spec/settle/tt/settle.dat \
 	  $(DS_RUN)/spec/settle_cu0/tt/settle_cu0.dat $(DS_DOCS)/settle_cu0_tt.png --corner tt --run "$(DS_CMD), $(DS_RUN)"
 	$(PY) python/plot_gs.py $(DS_RUN)/spec/ac/tt $(DS_DOCS)/gs_tt.png --corner tt --run "$(DS_CMD), $(DS_RUN)"
@@ -77,11 +77,35 @@ datasheet:
 	  --run "signoff sim $(CONFIG) noise --corner ff_hot --schematic, $(DS_DIR)/noise_sch_ff_hot"
 	$(PY) python/plot_sfdr_model.py $(DS_MODEL_SPECTRUM) $(DS_DOCS)/sfdr_model_tt.png --run "model bench at tt, $(DS_CMD), $(DS_MODEL_SPECTRUM)"
 	$(PY) layout/plot_ota_core.py build/gds/ota_core.gds $(DS_DOCS)/ota_core_layout.png
+	$(PY) python/ci_time.py $(DS_RUN) $(DS_CORE) --jobs $(DS_J) > $(DS_DIR)/ci_time.md
 	$(PY) python/datasheet.py $(DS_RUN) --core $(DS_CORE) --run-command "$(DS_CMD)" \
+	  --ci-time $(DS_DIR)/ci_time.md --ci-time-command "python3 python/ci_time.py $(DS_RUN) $(DS_CORE) --jobs $(DS_J)" \
 	  --schematic $(DS_DIR)/sch_tt --noise $(DS_DIR)/noise_sch_ff_hot --gs $(DS_DIR)/gs_tt.txt \
 	  --schematic-command "signoff sim $(CONFIG) $(DS_SCH_BENCHES) --corner tt --schematic --samples 0 --out $(DS_DIR)/sch_tt" \
 	  --noise-command "signoff sim $(CONFIG) noise --corner ff_hot --schematic --samples 0 --out $(DS_DIR)/noise_sch_ff_hot" \
 	  --out $(DS_DOCS)/datasheet.md
+
+# The longer runs behind the sign-off benches' choices (signoff/sweeps.toml), recorded in
+# docs/sweeps.md by python/sweeps_md.py; not part of CI (about 40 core-minutes: the warm-up at
+# every corner and over the 30 mismatch samples, the sfdr record against 64 holds at 0.097 ns).
+SW_DIR ?= build/sweeps
+SW_J   ?= 2
+sweeps: warmup sfdr-long
+	$(PY) python/sweeps_md.py --out docs/sweeps.md \
+	  --warmup "$(SW_DIR)/warmup=signoff sim signoff/sweeps.toml warmup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0" \
+	  --warmup "$(SW_DIR)/warmup_mc=signoff sim signoff/sweeps.toml warmup --corner tt --samples 30" \
+	  --sfdr-long "$(SW_DIR)/sfdr_long=signoff sim signoff/sweeps.toml sfdr_long --corner tt --samples 0" \
+	  --sfdr "$(SW_DIR)/sfdr=signoff sim signoff/th.toml sfdr --corner tt --samples 0"
+
+warmup:
+	rm -rf $(SW_DIR)/warmup $(SW_DIR)/warmup_mc
+	-$(SIGNOFF) sim signoff/sweeps.toml warmup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j $(SW_J) --out $(SW_DIR)/warmup
+	-$(SIGNOFF) sim signoff/sweeps.toml warmup --corner tt --samples 30 -j $(SW_J) --out $(SW_DIR)/warmup_mc
+
+sfdr-long:
+	rm -rf $(SW_DIR)/sfdr_long $(SW_DIR)/sfdr
+	-$(SIGNOFF) sim signoff/sweeps.toml sfdr_long --corner tt --samples 0 --out $(SW_DIR)/sfdr_long
+	-$(SIGNOFF) sim $(CONFIG) sfdr --corner tt --samples 0 --out $(SW_DIR)/sfdr
 
 # One bench at one corner while designing: make settle CORNER=ss_hot
 $(BENCHES):

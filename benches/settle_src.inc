@@ -5,9 +5,13 @@
 * Frame 200 ns (5 MS/s), tick 6.25 ns: tick 0 p2 falls, tick 1 p1 and p1e rise, tick 16 p1e
 * falls (sample), tick 17 p1 falls, tick 18 p2 rises (hold, 14 ticks). rst is high to 150 ns;
 * frames start at 200 ns. Frames k = 0..nw-1 are warm-up (nw even, a .param of the deck);
-* frame nw is measured: its p2 rises at 312.5 ns + nw x 200 ns and stays high for 500 ns (the
-* record ends 500 ns later); its input sign is +. nw = 20: the measured p2 rises at 4312.5 ns. Twenty frames: a mismatch
-* sample whose output CM starts 70 mV off VCM still moved 47 uV a hold after fourteen.
+* frame nw is measured: its p2 rises at 312.5 ns + nw x 200 ns and stays high to the end of the
+* record (the deck's tran stop: 200 ns for settle, steps, settle_cu0; 100 ns for offset; 500 ns
+* for the 2N record of settle_2n); its input sign is +. nw = 8: the measured p2 rises at
+* 1912.5 ns. Eight frames: cmfb_sc resamples the output CM in every track, and the CM at the end
+* of a hold moved a factor 5-10 less from frame to frame (26.7, 5.0, 0.6 uV against the hold of
+* the same sign before, holds 5-7 at ss_hot; docs/datasheet.md, CM loop); the warm-up test
+* (python/settle_post.py) reads holds 4-7.
 * Edges are 200 ps. {amp} is the input amplitude a side (0.4 V: a 0.8 V differential step).
 * The decks run tran with a 0.097 ns maximum step, not commensurate with these edges: a 0.1 ns
 * step stopped one run with "Timestep too small" (docs/failures.md).

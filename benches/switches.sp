@@ -3,7 +3,7 @@ switches: on-resistance of every track-and-hold switch over 0.4-1.4 V at its own
 * (vd* sources); Ron = 10 mV / I. sw_boot instances: on rises at 20 ns (150 ps edge), the
 * common node voltage ramps 0.4 -> 1.4 V from 30 ns to 430 ns (2.5 mV/ns: the junction
 * displacement current is < 0.1 % of the measured current). The CMFB transmission gates are
-* the cell of cmfb_sc (cmfb_sc_tg) in its three sizes, gates at vdd / 0.
+* the cell of cmfb_sc (cmfb_sc_tg) in its two sizes, gates at vdd / 0.
 * Sizes: sampling w = 8 um, cb = 250 fF; flip w = 3 um, cb = 150 fF; top plate and reset
 * w = 1.5 um, cb = 100 fF (th_core instances them so).
 * A figure is printed only from a measure that succeeded, with every boosted gate drive
@@ -33,16 +33,14 @@ xtop vdd 0 in ot on sw_boot w=1.5 cb=100f
 vds_r in mr 10m
 vse_r orr mr 0
 xrst vdd 0 in orr on sw_boot w=1.5 cb=100f
-* CMFB transmission gates: output/vcm side (0.42/1.26), vcmfb/vbref side (0.42/1.05), rst (0.42/0.84)
+* CMFB transmission gates: output side (s and the Cc plates to the outputs, 0.84/2.52) and
+* vcm side (plates, sr and reset, 0.42/1.26)
 vds_c in mc 10m
 vse_c oc mc 0
-xtg vdd 0 in oc en enb cmfb_sc_tg wn=0.42 wp=1.26
+xtg vdd 0 in oc en enb cmfb_sc_tg wn=0.84 wp=2.52
 vds_b in mb 10m
 vse_b ob mb 0
-xtgb vdd 0 in ob en enb cmfb_sc_tg wn=0.42 wp=1.05
-vds_x in mx 10m
-vse_x ox mx 0
-xtgx vdd 0 in ox en enb cmfb_sc_tg wn=0.42 wp=0.84
+xtgb vdd 0 in ob en enb cmfb_sc_tg wn=0.42 wp=1.26
 
 .control
 set num_threads=1
@@ -54,7 +52,6 @@ let r_t = 0.01/i(vse_t)
 let r_r = 0.01/i(vse_r)
 let r_c = 0.01/i(vse_c)
 let r_b = 0.01/i(vse_b)
-let r_x = 0.01/i(vse_x)
 let g_s = v(xsamp.ng) - v(in)
 let g_f = v(xflip.ng) - v(in)
 let g_t = v(xtop.ng) - v(in)
@@ -70,7 +67,6 @@ let rmax = -1
 let cmax = -1
 let cmin = -1
 let bmax = -1
-let xmax = -1
 let gs = -1
 let gf = -1
 let gt = -1
@@ -85,7 +81,6 @@ meas tran rmax max r_r from=30n to=430n
 meas tran cmax max r_c from=30n to=430n
 meas tran cmin min r_c from=30n to=430n
 meas tran bmax max r_b from=30n to=430n
-meas tran xmax max r_x from=30n to=430n
 meas tran gs min g_s from=30n to=430n
 meas tran gf min g_f from=30n to=430n
 meas tran gt min g_t from=30n to=430n
@@ -96,7 +91,7 @@ if (gs < gmin) | (gf < gmin) | (gt < gmin) | (gr < gmin)
   echo "no figures: a bootstrapped gate drive fell below 0.8 VDD during the sweep"
   let ok = 0
 end
-if (smax < 0) | (smin < 0) | (ssmax < 0) | (ssmin < 0) | (fmax < 0) | (tmax < 0) | (rmax < 0) | (cmax < 0) | (cmin < 0) | (bmax < 0) | (xmax < 0)
+if (smax < 0) | (smin < 0) | (ssmax < 0) | (ssmin < 0) | (fmax < 0) | (tmax < 0) | (rmax < 0) | (cmax < 0) | (cmin < 0) | (bmax < 0)
   echo "no figures: a Ron measure failed"
   let ok = 0
 end
@@ -122,8 +117,7 @@ if ok > 0
   echo "ron_rst_max_ohm = $&rmax"
   echo "ron_cmfb_max_ohm = $&cmax"
   echo "ron_cmfb_min_ohm = $&cmin"
-  echo "ron_cmfb_ref_max_ohm = $&bmax"
-  echo "ron_cmfb_rst_max_ohm = $&xmax"
+  echo "ron_cmfb_vcm_max_ohm = $&bmax"
   echo "boot_vgs_min_v = $&vgs_min"
 end
 .endc

@@ -1,20 +1,7 @@
-* bias: cascode bias of the gain-boosted OTA, fed by a 10 uA reference current into iref.
+* bias: cascode bias of the gain-boosted OTA
 * Ports: vdd vss iref vcmi vref_n vref_p vb_tail vb_p vb_n vb_pc vb_nc vb_cmref
-*  vb_tail  main tail, fixed half (0.64 V at tt)
-*  vb_p     every PMOS current source: main loads, booster tails, loads, fold sources
-*           (0.75 um/uA at L 0.5; 0.70 V at tt)
-*  vb_n     every booster NMOS sink (0.22 um/uA at L 1; 0.78 V at tt)
-*  vb_pc    booster PMOS cascodes (0.76 um/uA at L 0.5; 0.44 V at tt); sources at vref_p
-*  vb_nc    booster NMOS cascodes (0.43 um/uA at L 0.5; 1.08 V at tt); sources at vref_n
-*  vb_cmref nominal vcmfb of ota_main, the reference of the SC CMFB (0.69 V at tt)
-*  vcmi     input CM of ota_main: input-device replica over a tail level of 0.14 V (0.87 V
-*           at tt, 0.88 V ss 125 C, 0.84 V ff 125 C)
-*  vref_n   xn level for boost_n: tail level + Vds1 (0.32 V at tt)
-*  vref_p   xp level for boost_p: VDD - (Vdsat of the loads + margin), 1.58 V at tt
-* Each level is the middle node of a self-cascode (a triode device under a replica of the
-* device it serves, same gate), so it follows the overdrive of that device with temperature
-* and process. Every replica current source is cascoded and sits at the
-* Vds of the device it copies. Supply 70 uA plus the 10 uA reference (tt).
+*  Fed by a 10 uA reference current into iref; each level is the middle node of a self-cascode.
+*  Outputs (what each serves, density, level), supply: docs/design_notes.md, section bias.
 .subckt bias vdd vss iref vcmi vref_n vref_p vb_tail vb_p vb_n vb_pc vb_nc vb_cmref
 * reference input: self-cascode NMOS mirror, gate nref (iref joined to nref)
 xmr2 iref iref r1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -24,10 +11,12 @@ xma2 vb_pc iref ra vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 xma1 ra iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb2 vb_p iref rb vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb1 rb iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vref_p and vb_pc: triode PMOS (drop 0.22 V at tt, 0.24 V at ss 125 C) under a replica of the booster PMOS cascodes (7.6 um, 10 uA)
+* vref_p (xp level for boost_p) and vb_pc (booster PMOS cascodes): triode PMOS (drop 0.22 V
+* at tt, 0.24 V at ss 125 C) under a replica of the booster PMOS cascodes (7.6 um, 10 uA)
 xmp2 vref_p vb_pc vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=1 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xmp1 vb_pc vb_pc vref_p vdd sky130_fd_pr__pfet_01v8 w=7.6 l=0.5 nf=1 ad=2.204 as=2.204 pd=15.78 ps=15.78
-* vb_p: low-voltage cascode diode, load replica (7.5 um, 10 uA) at Vds = VDD - vref_p
+* vb_p (every PMOS current source): low-voltage cascode diode, load replica (7.5 um, 10 uA)
+* at Vds = VDD - vref_p
 xmpd qp vb_p vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmpdc vb_p vb_pc qp vdd sky130_fd_pr__pfet_01v8 w=7.6 l=0.5 nf=1 ad=2.204 as=2.204 pd=15.78 ps=15.78
 * five cascoded 10 uA PMOS copies (same pair as the loads and the booster cascodes)
@@ -41,19 +30,24 @@ xmc4 q4 vb_p vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 
 xmcc4 vb_tail vb_pc q4 vdd sky130_fd_pr__pfet_01v8 w=7.6 l=0.5 nf=1 ad=2.204 as=2.204 pd=15.78 ps=15.78
 xmc5 q5 vb_p vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmcc5 vb_cmref vb_pc q5 vdd sky130_fd_pr__pfet_01v8 w=7.6 l=0.5 nf=1 ad=2.204 as=2.204 pd=15.78 ps=15.78
-* vref_n and vb_nc: triode NMOS (0.32 V at tt, 0.40 V ss 125 C, 0.27 V ss -40 C) under a replica of the booster NMOS cascodes (4.3 um, 10 uA)
+* vref_n (xn level for boost_n) and vb_nc (booster NMOS cascodes): triode NMOS (0.32 V at tt,
+* 0.40 V ss 125 C, 0.27 V ss -40 C) under a replica of the booster NMOS cascodes (4.3 um, 10 uA)
 xmn2 vref_n vb_nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn1 vb_nc vb_nc vref_n vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.5 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
-* vb_n: low-voltage cascode diode, booster-sink replica (2.2 um L 1, 10 uA) at Vds = vref_n
+* vb_n (every booster NMOS sink): low-voltage cascode diode, booster-sink replica (2.2 um L 1,
+* 10 uA) at Vds = vref_n
 xmnd qn vb_n vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xmndc vb_n vb_nc qn vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.5 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
-* vcmi: triode NMOS (tail level 0.14 V at tt, 0.18 V ss 125 C, 0.12 V ss -40 C) under an input-device replica (4.5 um, 10 uA: 2.2 uA/um)
+* vcmi (input CM of ota_main): triode NMOS (tail level 0.14 V at tt, 0.18 V ss 125 C, 0.12 V
+* ss -40 C) under an input-device replica (4.5 um, 10 uA: 2.2 uA/um)
 xmtr tr vcmi vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1r vcmi vcmi tr vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* vb_tail: tail replica (12.5 um, 10 uA: 0.8 uA/um) at Vds = tail level
+* vb_tail (main tail, fixed half): tail replica (12.5 um, 10 uA: 0.8 uA/um) at Vds = tail level
 xmtd st vb_tail vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 xmtdc vb_tail vcmi st vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* vb_cmref: replica of the vcmfb half of the tail (6.25 um L 0.25, 10 uA) at Vds = tail level
+* vb_cmref (nominal vcmfb of ota_main; the DC benches start their CM servo from it, cmfb_sc
+* no longer reads it): replica of the vcmfb half of the tail (6.25 um L 0.25, 10 uA) at
+* Vds = tail level
 xmcd sc vb_cmref vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.25 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08
 xmcdc vb_cmref vcmi sc vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 .ends bias

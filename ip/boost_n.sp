@@ -1,19 +1,8 @@
-* boost_n: booster of the NMOS cascodes of ota_main. PMOS-input fully differential folded
-* cascode with its own continuous-time CM control; sky130A 1.8 V devices.
+* boost_n: booster of the NMOS cascodes of ota_main
 * Ports: vdd vss in_p in_n out_p out_n vref vb_p vb_n vb_pc vb_nc
-*  in = xn (0.33 V at tt), out drives gn (1.08 V at tt). in_p rising makes out_p fall (its
-*  input device carries less, the fold sink takes more through the cascode): gn_p falls when
-*  xn_p rises. The CM control compares the input CM with vref and sets
-*  part of the fold sinks: an xn CM rise adds sink current and lowers gn, which lowers xn.
-*  Bias densities shared with bias: PMOS sources on vb_p 0.75 um/uA (L 0.5), PMOS cascodes on
-*  vb_pc 0.76 um/uA (L 0.5), NMOS sinks on vb_n 0.22 um/uA (L 1), NMOS cascodes on vb_nc
-*  0.43 um/uA (L 0.5). Supply 300 uA at tt. Every device on a shared bias is its bias replica's width:
-*  PMOS as nf fingers, NMOS as m copies (m with nf = 1 keeps the kit's narrow-width terms of
-*  the replica; nf fingers of a narrow NMOS read 2-6 % more current than the replica).
-*  C_La (load at out): Cgg of the 72 um NMOS cascode of ota_main plus the booster's drains,
-*  235 fF at tt (python/gs_op.py); g_ma1 0.6 mS, f'_ua = g_ma1 / (2 pi C_La) = 410 MHz; with
-*  C_U = 230 fF (n = 1.0) G(s) puts the doublet at 1.75 f_u (boost bench: 1.71-1.83 f_u over
-*  the corners).
+*  PMOS-input fully differential folded cascode with its own continuous-time CM control;
+*  sky130A 1.8 V devices. in = xn, out drives gn. Levels, polarity, bias densities, C_La and
+*  doublet placement: docs/design_notes.md, section boost_n.
 .subckt boost_n vdd vss in_p in_n out_p out_n vref vb_p vb_n vb_pc vb_nc
 * tail, 120 uA, cascoded so its current follows the bias replica
 xmt tq vb_p vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=12 ad=15.224 as=15.224 pd=109.06 ps=109.06
@@ -37,11 +26,13 @@ xmpcp out_p vb_pc up vdd sky130_fd_pr__pfet_01v8 w=45.6 l=0.5 nf=6 ad=8.816 as=8
 xmpcn out_n vb_pc un vdd sky130_fd_pr__pfet_01v8 w=45.6 l=0.5 nf=6 ad=8.816 as=8.816 pd=63.12 ps=63.12
 xmplp up vb_p vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=6 ad=8.7 as=8.7 pd=62.32 ps=62.32
 xmpln un vb_p vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=6 ad=8.7 as=8.7 pd=62.32 ps=62.32
-* CM control: 60 uA tail, half the fold current, so the xn common mode that the main OTA's
-* slewing moves comes back fast (0.01 % settling 33.7 to 30.6 ns at tt against 60 uA of fixed
-* sinks more); narrow sense devices on in_p, in_n (their |Vgs| lifts tc) against a double
-* device on vref; the vref side (30 uA) feeds the wide low-Vt diode cmc (low Vgs, so the sense
-* and vref devices keep their Vds at ff 125 C), mirrored 1:2 into each fold node
+* CM control: compares the input CM with vref and sets part of the fold sinks (xmcp, xmcn): an
+* xn CM rise adds sink current and lowers gn, which lowers xn. 60 uA tail, half the fold
+* current, so the xn common mode that the main OTA's slewing moves comes back fast (0.01 %
+* settling 33.7 to 30.6 ns at tt against 60 uA of fixed sinks more); narrow sense devices on
+* in_p, in_n (their |Vgs| lifts tc) against a double device on vref; the vref side (30 uA)
+* feeds the wide low-Vt diode cmc (low Vgs, so the sense and vref devices keep their Vds at
+* ff 125 C), mirrored 1:2 into each fold node
 xmct tc vb_p vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 m=6 mult=6
 xmcsp cmd in_p tc tc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 mult=6
 xmcsn cmd in_n tc tc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 mult=6

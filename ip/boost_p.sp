@@ -1,18 +1,8 @@
-* boost_p: booster of the PMOS cascodes of ota_main. NMOS-input fully differential folded
-* cascode with its own continuous-time CM control; sky130A 1.8 V devices.
+* boost_p: booster of the PMOS cascodes of ota_main
 * Ports: vdd vss in_p in_n out_p out_n vref vb_p vb_n vb_pc vb_nc
-*  in = xp (VDD - 0.22 V at tt), out drives gp (1.16 V at tt). in_p rising makes out_p fall
-*  (its input device takes more of the fixed fold source): gp_p falls when xp_p rises.
-*  The CM control compares the input CM with vref and sets part of the fold sources: an xp CM
-*  rise removes source current and lowers gp, which lowers xp through the PMOS cascodes.
-*  Bias densities shared with bias: PMOS sources on vb_p 0.75 um/uA (L 0.5), PMOS cascodes on
-*  vb_pc 0.76 um/uA (L 0.5), NMOS sinks on vb_n 0.22 um/uA (L 1), NMOS cascodes on vb_nc
-*  0.43 um/uA (L 0.5). Supply 380 uA at tt. Every device on a shared bias is its bias replica's width:
-*  PMOS as nf fingers, NMOS as m copies (m with nf = 1 keeps the kit's narrow-width terms of
-*  the replica; nf fingers of a narrow NMOS read 2-6 % more current than the replica).
-*  C_La (load at out): Cgg of the 168 um low-Vt PMOS cascode of ota_main plus the booster's
-*  drains, 217 fF at tt (python/gs_op.py); g_ma1 0.76 mS, f'_ua 0.56 GHz; C_U = 0.4 pF
-*  (n = 1.8) puts the doublet at 1.8 f_u in G(s) (boost bench: 1.60-2.07 f_u over the corners).
+*  NMOS-input fully differential folded cascode with its own continuous-time CM control;
+*  sky130A 1.8 V devices. in = xp, out drives gp. Levels, polarity, bias densities, C_La and
+*  doublet placement: docs/design_notes.md, section boost_p.
 .subckt boost_p vdd vss in_p in_n out_p out_n vref vb_p vb_n vb_pc vb_nc
 * tail, 160 uA on vb_n, cascoded on vb_nc so its current follows the bias replica
 xmt tq vb_n vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=16 mult=16
@@ -36,7 +26,9 @@ xmncp out_p vb_nc wp vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.5 nf=1 ad=1.247 as=1.
 xmncn out_n vb_nc wn vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.5 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18 m=10 mult=10
 xmnlp wp vb_n vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=10 mult=10
 xmnln wn vb_n vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=10 mult=10
-* CM control: 20 uA tail; sense devices on in_p, in_n against a double device on vref;
+* CM control: compares the input CM with vref and sets part of the fold sources (xmcp, xmcn):
+* an xp CM rise removes source current and lowers gp, which lowers xp through the PMOS
+* cascodes. 20 uA tail; sense devices on in_p, in_n against a double device on vref;
 * the vref side (10 uA) feeds the low-Vt PMOS diode cmc (about VDD - 0.55 V, so the vref
 * device keeps its Vds with tc about 0.8 V), mirrored 1:2 into each fold node
 xmct tc vb_n vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=2 mult=2

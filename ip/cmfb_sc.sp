@@ -1,68 +1,78 @@
-* cmfb_sc: switched-capacitor common-mode feedback of the main OTA, sky130 1.8 V devices.
-* Ports: vdd vss outp outn vcm vbref vcmfb p1 p1b p2 p2b rst.
-* Cc (400 fF MIM) from outp and from outn to vcmfb senses the output CM continuously:
-* vcmfb = (v(outp) + v(outn))/2 - V(Cc). Cs (400 fF, = Cc) is charged to vcm - vbref in p2
-* (and under rst) and put across Cc in p1, so V(Cc) moves toward vcm - vbref by
-* Cs/(Cs + Cc) = 0.5 of the error per cycle, less the share of the tail gate (Cgg about 120 fF
-* on vcmfb; at 200 fF the CM of a mismatched sample still moved 16-48 uV a cycle after 14). In steady state V(Cc) = vcm - vbref and the
-* output CM is vcm + (vcmfb - vbref): vbref is the tail gate voltage the OTA needs at the
-* nominal current, and any difference between the two appears 1:1 as output CM error.
-* p1 (track/reset) refreshes Cc, so no CMFB charge moves onto the outputs during the hold.
-* rst high (p1 = p2 = 0) precharges every capacitor to its nominal charge: outp, outn and
-* the Cs output-side plates to vcm, vcmfb and the Cs tail-side plates to vbref.
-* Switches: low-Vt transmission gates (cmfb_sc_tg). At 1.7 V, -40 C (ss) a node at 0.9 V
-* leaves |Vgs| = 0.8 V on each side: both lvt devices conduct. benches/switches.sp gives
-* Ron <= 15.6 kohm (output side), 11.7 kohm (vbref side), 21 kohm (rst) over 0.4-1.4 V
-* at ss_cold (vbref side at wp 2.5 um; 8.4 kohm at tt with the 1.05 um used now); p1 and p2 settle through
-* (R_a + R_b) Cs, about 12-16 ns at ss_cold with Cs = 400 fF, to 2e-5 of vcm - vbref (a few uV)
-* in their 87-100 ns. The rst gates precharge 1 pF outputs with tau = 21 ns (reset is long).
+* cmfb_sc: common-mode loop of the main OTA
+* Ports: vdd vss outp outn vcm vb_n vcmfb p1 p1e p1eb p2 p2b rst
+* Proportional path Cp (outputs to vcmfb); integral path through a CM error amplifier whose
+* input s is sampled in track and driven by Cc in the hold (the datasheet's CM loop section)
 
-* transmission gate: nfet_01v8_lvt + pfet_01v8_lvt, l = 0.35 (lvt minimum);
-* The charge a gate leaves on Cs at turn-off sets the steady CM offset (q/Cs per cycle):
-* NMOS at minimum width, the PMOS widened so its opposite charge cancels most of the
-* NMOS charge at the node voltage: 1.26 um at the 0.9 V (output, vcm) side (stand-in runs:
-* offset 0.2 mV at tt against 1.6 mV with 0.42/0.84 gates), 1.05 um at the 0.69 V (vcmfb,
-* vbref) side (runs in th_core, below). rst gates 0.42/0.84.
-.subckt cmfb_sc_tg vdd vss a b en enb wn=0.42 wp=0.84
+* transmission gate: nfet_01v8_lvt + pfet_01v8_lvt, l = 0.35 (lvt minimum); at 1.7 V, -40 C
+* (ss) both devices conduct at 0.9 V (|Vgs| 0.8 V)
+.subckt cmfb_sc_tg vdd vss a b en enb wn=0.42 wp=1.26
 xn a en b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends cmfb_sc_tg
 
-.subckt cmfb_sc vdd vss outp outn vcm vbref vcmfb p1 p1b p2 p2b rst
-* sensing capacitors Cc = 400 fF: w = l = sqrt(400/2) - 0.15 = 13.99 um (top plate on the
-* output side, the metal3 plate on vcmfb)
-xccp outp vcmfb sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xccn outn vcmfb sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-* switched capacitors Cs = 400 fF (= Cc): w = l = sqrt(400/2) - 0.15 = 13.99 um; plate a faces
-* the output (or vcm), plate b faces vcmfb (or vbref). Cs loads the outputs only in p1 (track,
-* outputs shorted), so its size costs the hold nothing; Cs = Cc halves the CM error a cycle
-* (0.5 against 0.8 with Cs = Cc/4) and divides the charge its gates leave by four: in th_core at
-* tt the steady CM error fell from -4.5 mV (Cs 50 fF) to -1.9 mV
-xcsp ap bp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xcsn an bn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-
-* vcmfb/vbref-side gates: PMOS 1.05 um against the 0.42 um NMOS, so that their charges cancel
-* at vcmfb = 0.69 V (th_core at tt: steady CM error +0.34 mV at 0.84 um, -0.27 mV at 1.26 um,
-* -0.79 mV at 1.68 um, -1.9 mV at 2.5 um)
-* p1: Cs across Cc
-xs1ap vdd vss ap outp p1 p1b cmfb_sc_tg wn=0.42 wp=1.26
-xs1bp vdd vss bp vcmfb p1 p1b cmfb_sc_tg wn=0.42 wp=1.05
-xs1an vdd vss an outn p1 p1b cmfb_sc_tg wn=0.42 wp=1.26
-xs1bn vdd vss bn vcmfb p1 p1b cmfb_sc_tg wn=0.42 wp=1.05
-* p2: Cs to (vcm, vbref)
-xs2ap vdd vss ap vcm p2 p2b cmfb_sc_tg wn=0.42 wp=1.26
-xs2bp vdd vss bp vbref p2 p2b cmfb_sc_tg wn=0.42 wp=1.05
-xs2an vdd vss an vcm p2 p2b cmfb_sc_tg wn=0.42 wp=1.26
-xs2bn vdd vss bn vbref p2 p2b cmfb_sc_tg wn=0.42 wp=1.05
-
-* rst: precharge (same gates; rst is slow and long, their Ron only needs the reset time)
+.subckt cmfb_sc vdd vss outp outn vcm vb_n vcmfb p1 p1e p1eb p2 p2b rst
+* local inverses of rst and p1 (min inverters: each drives four small TG gates)
 xirn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xirp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrop vdd vss outp vcm rst rstb cmfb_sc_tg
-xron vdd vss outn vcm rst rstb cmfb_sc_tg
-xrfb vdd vss vcmfb vbref rst rstb cmfb_sc_tg
-xrap vdd vss ap vcm rst rstb cmfb_sc_tg
-xrbp vdd vss bp vbref rst rstb cmfb_sc_tg
-xran vdd vss an vcm rst rstb cmfb_sc_tg
-xrbn vdd vss bn vbref rst rstb cmfb_sc_tg
+xi1n p1b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1p p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* proportional path: Cp 400 fF a side (13.99 um square) from each output to the tail's CMFB
+* gate, always joined: gain 2 Cp/(2 Cp + 0.14 pF) = 0.85; sets the loop's crossover (25-39
+* MHz in the hold, cm_loop bench) and, with the amplifier's gm, the PI zero. At 200 fF (0.75)
+* the hold's CM was still 9 mV off 25 ns after p2 (docs/failures.md)
+xcpp outp vcmfb sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcpn outn vcmfb sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+
+* integral path's sensing: Cc 200 fF a side from s to a plate ap/an. Track: s on the outputs
+* (p1), plate on vcm (p1e), so Cc holds (output CM at the amplifier's balance) - vcm. Sample:
+* the plate opens first (p1e falls, bottom-plate sampling), s 6.25 ns later (p1), so the
+* charge of s's switches splits onto a floating plate and leaves Cc's charge nearly whole.
+* Hold: plate on the output (p2); s = output CM + the held difference, and the loop brings s
+* back to the balance, the output CM to vcm: the amplifier's offset, the tail's replica
+* mismatch and the loop's finite gain are sampled out each frame.
+xccp s ap sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xccn s an sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* plate to the output in the hold: 8 kohm at ss_cold (tau 1.6 ns with Cc)
+xhp vdd vss ap outp p2 p2b cmfb_sc_tg wn=0.84 wp=2.52
+xhn vdd vss an outn p2 p2b cmfb_sc_tg wn=0.84 wp=2.52
+* plate to vcm in track (p1e): 15 kohm at ss_cold, tau 3 ns in the 94 ns of p1e
+xvp vdd vss ap vcm p1e p1eb cmfb_sc_tg
+xvn vdd vss an vcm p1e p1eb cmfb_sc_tg
+* s to the outputs in track (p1) and reset: wp = wn, so the two devices' channel charges
+* (0.84 x 0.35 um each, |Vgs - Vt| near 0.45 V at 0.9 V) cancel in the main (as 2.52 um of
+* PMOS did not: +1.66 mV of output CM at tt, docs/failures.md); 12 kohm at ss_cold
+xsp vdd vss s outp p1 p1b cmfb_sc_tg wn=0.84 wp=0.84
+xsn vdd vss s outn p1 p1b cmfb_sc_tg wn=0.84 wp=0.84
+xrsp vdd vss s outp rst rstb cmfb_sc_tg
+xrsn vdd vss s outn rst rstb cmfb_sc_tg
+
+* sr: s's twin on the amplifier's other input: the same Cc to a twin plate, the same switches
+* on the same phases, every one to vcm; what the sampling switches leave on s, they leave on
+* sr, and the amplifier sees the difference only
+xcrp sr arp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcrn sr arn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xhrp vdd vss arp vcm p2 p2b cmfb_sc_tg wn=0.84 wp=2.52
+xhrn vdd vss arn vcm p2 p2b cmfb_sc_tg wn=0.84 wp=2.52
+xvrp vdd vss arp vcm p1e p1eb cmfb_sc_tg
+xvrn vdd vss arn vcm p1e p1eb cmfb_sc_tg
+xtp vdd vss sr vcm p1 p1b cmfb_sc_tg wn=0.84 wp=0.84
+xtn vdd vss sr vcm p1 p1b cmfb_sc_tg wn=0.84 wp=0.84
+xrtp vdd vss sr vcm rst rstb cmfb_sc_tg
+xrtn vdd vss sr vcm rst rstb cmfb_sc_tg
+
+* CM error amplifier: NMOS pair (s, sr) at 0.85 uA/um, L 2: gm about 50 uS a side into
+* vcmfb's 0.94 pF: the PI zero near 10 MHz, under the crossover (PM 77-82 deg in the hold,
+* 65-77 deg in the track: cm_loop, cm_loop_track); its source (0.14 V at ss_cold, 0.30 V at
+* ff_hot) stays under vcmfb (0.62-0.76 V) by more than the device's Vdsat
+xma da s ta vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb vcmfb sr ta vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS mirror, diode on s's side: s up, vcmfb up (more tail current pulls the outputs down);
+* L 2 for the output resistance: DC gain gm ro about 150
+xmpa da da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb vcmfb da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail: 6.8 uA from vb_n (the booster sinks' bias, 0.22 um/uA at L 1), twice the 3.4 uA
+* first used, with Cp doubled alongside so the zero stays under the crossover (with Cp at
+* 200 fF twice the tail gave PM 62-66 deg: docs/failures.md)
+xmt ta vb_n vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=1 nf=1 ad=0.51 as=0.51 pd=4.1 ps=4.1
 .ends cmfb_sc

@@ -1,15 +1,8 @@
-* ota_main: NMOS-input telescopic cascode, fully differential, sky130A 1.8 V devices.
+* ota_main: NMOS-input telescopic cascode, fully differential
 * Ports: vdd vss inp inn outp outn xn_p xn_n gn_p gn_n xp_p xp_n gp_p gp_n vcmfb vb_tail vb_p
-*  inp drives xn_p; the NMOS cascode with gate gn_p and source xn_p drives outn; the PMOS
-*  cascode with gate gp_p and source xp_p also drives outn (the inp side); likewise _n to outp.
-*  inp rising pulls outn down: outp - outn = +A (inp - inn).
-*  gn_p, gn_n are driven by boost_n (holds xn at vref_n, xn 0.33 V at tt); gp_p, gp_n by
-*  boost_p (holds xp at vref_p, xp VDD - 0.22 V at tt). gn 1.08 V, gp 1.16 V at tt.
-*  Tail: fixed half on vb_tail (160 uA), CMFB half on vcmfb (160 uA at vcmfb = vb_cmref of bias,
-*  0.69 V at tt). An output CM rise must raise vcmfb: more tail current pulls the outputs down.
-*  Impedance level: twice the first cut's (every device and C_Leff doubled, f_u unchanged at
-*  about 88 MHz): the hold noise halves, so snr holds 67 dB at 125 C (noise bench).
-*  Sizes from the gm/ID tables (tables/nfet_01v8_*.csv, pfet_01v8_*.csv) and op-point sweeps.
+*  sky130A 1.8 V devices; sizes from the gm/ID tables (tables/nfet_01v8_*.csv, pfet_01v8_*.csv)
+*  and op-point sweeps. outp - outn = +A (inp - inn); the _p internal nodes are the inp side.
+*  Levels, signal path, impedance level: docs/design_notes.md, section ota_main.
 .subckt ota_main vdd vss inp inn outp outn xn_p xn_n gn_p gn_n xp_p xp_n gp_p gp_n vcmfb
 + vb_tail vb_p
 * input pair, 4 units a side for a common centroid (fingers of 4.5 um as the vcmi replica):
@@ -22,14 +15,15 @@ xm1n1 xn_n inn tail vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=4 ad=3.916 as=3.91
 xm1n2 xn_n inn tail vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=4 ad=3.916 as=3.916 pd=28.74 ps=28.74
 xm1n3 xn_n inn tail vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=4 ad=3.916 as=3.916 pd=28.74 ps=28.74
 xm1n4 xn_n inn tail vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=4 ad=3.916 as=3.916 pd=28.74 ps=28.74
-* NMOS cascodes: 160 uA, gm/ID 16, L 0.5: gm ro about 60 at Vds 0.57 V; Cgg about 180 fF is
-* boost_n's C_La
+* NMOS cascodes, gates gn from boost_n: 160 uA, gm/ID 16, L 0.5: gm ro about 60 at
+* Vds 0.57 V; Cgg about 180 fF is boost_n's C_La
 xm3p outn gn_p xn_p vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=8 ad=13.05 as=13.05 pd=92.9 ps=92.9
 xm3n outp gn_n xn_n vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=8 ad=13.05 as=13.05 pd=92.9 ps=92.9
-* PMOS cascodes, low Vt so that gp (1.15 V at tt) sits inside boost_p's output range:
-* 160 uA, 0.95 uA/um, L 0.35: gm/ID 12, Vdsat 0.12 V; short L keeps Cgg (boost_p's C_La)
-* near 190 fF and the xp node fast; gm ro only 8, the booster supplies the gain. At ff 125 C
-* |Vgs| is only 0.15 V and gp rises to 1.53 V, where boost_p's PMOS cascodes leave saturation
+* PMOS cascodes, gates gp from boost_p, low Vt so that gp (1.15 V at tt) sits inside boost_p's
+* output range: 160 uA, 0.95 uA/um, L 0.35: gm/ID 12, Vdsat 0.12 V; short L keeps Cgg
+* (boost_p's C_La) near 190 fF and the xp node fast; gm ro only 8, the booster supplies the
+* gain. At ff 125 C |Vgs| is only 0.15 V and gp rises to 1.53 V, where boost_p's PMOS
+* cascodes leave saturation
 xm5p outn gp_p xp_p vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=0.35 nf=14 ad=27.84 as=27.84 pd=196.64 ps=196.64
 xm5n outp gp_n xp_n vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=0.35 nf=14 ad=27.84 as=27.84 pd=196.64 ps=196.64
 * PMOS loads on vb_p (fingers of 7.5 um as the bias replica): 160 uA, 1.33 uA/um,
@@ -39,8 +33,9 @@ xm7n xp_n vb_p vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=16 ad=19.574 as=19
 * tail, fixed half (fingers of 12.5 um as the bias replica): 160 uA, 0.8 uA/um, L 0.5: gm/ID 20
 * at tt, Vdsat 0.07 V at Vds 0.14 V
 xmtf tail vb_tail vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=16 ad=32.62 as=32.62 pd=230.2 ps=230.2
-* tail, CMFB half on vcmfb (16 copies of the 6.25 um vb_cmref replica): 160 uA, 1.6 uA/um,
-* L 0.25: gm/ID 20, gm 3.2 mS, Cgg about 120 fF
+* tail, CMFB half on vcmfb (16 copies of the 6.25 um vb_cmref replica): 160 uA at
+* vcmfb = vb_cmref of bias (0.69 V at tt), 1.6 uA/um, L 0.25: gm/ID 20, gm 3.2 mS, Cgg about
+* 120 fF. An output CM rise must raise vcmfb: more tail current pulls the outputs down
 xmtc tail vcmfb vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.25 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08 m=16 mult=16
 * added load, MIM 3.25 pF a side (four 20 x 20 um units): C_Leff about 4.7 pF in the hold with
 * the 1 pF converter load; sets the hold noise with the doubled gm1 (impedance level twice the

@@ -1,24 +1,9 @@
-* sw_boot: bootstrapped NMOS switch, sky130 1.8 V devices.
-* Ports: vdd vss in out on. Parameters: w = main switch width (um, l = 0.15),
-* cb = boot capacitance (F): one sky130_fd_pr__cap_mim_m3_1, square, side
-* w = l = sqrt(cb / 2 fF/um2) - 0.15 um (the kit's 2 fF/um2 area term and its 0.15 um
-* edge growth), so the drawn part holds cb at the nominal corner.
-* on high: switch closed, gate ng = v(in) + VDD*cb/(cb + C_ng + C_nt).
-* on low: ng = 0, the boot capacitor is recharged to VDD (nt = vdd, nb = 0).
-* Turn-on: the falling onb edge, coupled onto npg by ck, closes mp_pass, which joins nt to
-* ng; mn_in lifts nb to v(in); mn_pg2 then holds npg at nb (Vgs(mp_pass) = -VDD).
-* Turn-off: the rising onb edge lifts npg toward nt, opens mp_pass and closes mn_gd, which
-* joins ng to nb (still at v(in)): Vgs -> 0 with every pair <= VDD; mp_kp then holds npg at
-* nt. nb (and ng with it) is grounded only after the delayed copy on_d falls (NOR), so the
-* switch is open before nb leaves v(in): the input is never crowbarred to ground.
-* Stress: every Vgs, Vgd, Vds stays <= VDD in both static phases (nt, ng, npg, nb move
-* together with the input; PMOS wells on the boosted side sit at nt). At the edges, runs of
-* this cell (1 pF load, 12.5 ns off time) give up to 1.24 VDD across mp_pass/mp_kp/mn_pg2
-* for about 0.5 ns after turn-on at v(in) = 1.4 V (npg trails nb while it rises), up to
-* 1.12 VDD on mn_gd as nb is grounded, and up to 1.14 VDD gate-drain on mp_chg/mn_goff1
-* (ng dips below 0 at turn-on). The boosted node ng (v(in) + VDD) faces the grounded
-* p-substrate across drain junctions and under the channels of mn_in, mn_pg2, mn_gd and
-* the main switch (junction and depletion, not the gate oxide).
+* sw_boot: bootstrapped NMOS switch
+* Ports: vdd vss in out on. Parameters: w = main switch width (um, l = 0.15), cb = boot
+* capacitance (F). sky130 1.8 V devices.
+*  on high: switch closed, gate ng = v(in) + VDD*cb/(cb + C_ng + C_nt). on low: ng = 0, the
+*  boot capacitor is recharged to VDD (nt = vdd, nb = 0). Edge sequence and stress:
+*  docs/design_notes.md, section sw_boot.
 .subckt sw_boot vdd vss in out on w=20 cb=400f
 .param wsw = {w}
 + wq = {max(1, w/5)}
@@ -30,7 +15,9 @@
 * main switch: Ron ~ 1/(un Cox (w/l) (VDD - Vth(Vsb)))
 xmsw  in ng out vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf=1 ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
 
-* boot capacitor: metal3 (bottom) plate on the driven node nb, capm (top) on nt
+* boot capacitor: metal3 (bottom) plate on the driven node nb, capm (top) on nt. One square
+* MIM, w = l = lcb = sqrt(cb / 2 fF/um2) - 0.15 um (the kit's 2 fF/um2 area term and its
+* 0.15 um edge growth), so the drawn part holds cb at the nominal corner
 xcb   nt nb sky130_fd_pr__cap_mim_m3_1 w={lcb} l={lcb}
 
 * recharge path (off): nt to vdd, nb to vss; tau = (R_chg + R_nb) cb << 12.5 ns; mn_nb at
@@ -72,7 +59,8 @@ xi3n onb onx vss vss sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 nf=1 ad={0.29*wdn} a
 xi3p onb onx vdd vdd sky130_fd_pr__pfet_01v8 w={wdp} l=0.15 nf=1 ad={0.29*wdp} as={0.29*wdp} pd={2*(wdp+0.29)} ps={2*(wdp+0.29)}
 
 * nb pull-down enable: cben = NOR(onx, on_d); on_d = onx through two inverters loaded by 50 fF
-* MIMs (about 1 ns each): falls at once at turn-on, rises only after ng has fallen at turn-off.
+* MIMs (about 1 ns each): falls at once at turn-on, rises only after ng has fallen at turn-off,
+* so the switch is open before nb leaves v(in): the input is never crowbarred to ground.
 * Short-L inverters into a capacitor, not long-L ones: a long-L device in triode couples its
 * input edge onto its output through Cgd (0.35 V past the rails, 2.2 V across the next gate)
 xd1n ond1 onx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

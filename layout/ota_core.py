@@ -1,8 +1,9 @@
 """ota_core layout (sky130A): gain-boosted telescopic OTA, its two boosters and their C_U.
 
 Reads every device size (w, l, nf, m; w, l of each MIM) from the ip/ netlists, one device a
-line, and the placement (blocks, rows, order, mirroring, dummies, C_U and output MIMs) from
-layout/ota_core_place.toml; a resize is a rerun. Writes build/gds/ota_core.gds.
+line (python/netlist.py reads them), and the placement (blocks, rows, order, mirroring, dummies,
+C_U and output MIMs) from layout/ota_core_place.toml; a resize is a rerun. Writes
+build/gds/ota_core.gds.
 
 Drawing scheme:
   device rows   gates vertical, one poly bar with licons per device (top or bottom), each
@@ -26,11 +27,15 @@ import argparse
 import math
 import pathlib
 import re
+import sys
 import tomllib
 
 import gdstk
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+import netlist  # noqa: E402
+
 CELL = "ota_core"
 
 # ---- the kit's GDS layers (sky130A) -------------------------------------------------------
@@ -70,92 +75,57 @@ def s(v):
     return round(round(v / GRID) * GRID, 4)
 
 
-# ---- the netlists ---------------------------------------------------------------------------
-def _lines(path):
-    out = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise SystemExit(f"{path}: continuation with no line before it")
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line.strip())
-    return out
+# ---- the netlists (read by python/netlist.py) ---------------------------------------------
+def _num(v, params, where):
+    try:
+        return netlist.number(v, params)
+    except netlist.NetlistError as e:
+        raise SystemExit(f"layout: {where}: {e}") from None
 
 
-def read_subckts(path, seen=None):
-    """Every .subckt of a file and of the files it includes: name -> (ports, params, body)."""
-    seen = {} if seen is None else seen
-    if not path.exists():
-        raise SystemExit(f"missing netlist {path}")
-    cur = None
-    for line in _lines(path):
-        low = line.lower()
-        if low.startswith(".include"):
-            read_subckts(path.parent / line.split()[1].strip("'\""), seen)
-        elif low.startswith(".subckt"):
-            f = line.split()
-            ports = [t for t in f[2:] if "=" not in t]
-            params = dict(t.split("=", 1) for t in f[2:] if "=" in t)
-            cur = seen[f[1]] = (ports, params, [])
-        elif low.startswith(".ends"):
-            cur = None
-        elif cur is not None:
-            cur[2].append(line)
-    return seen
-
-
-def _num(v, params):
-    v = v.strip()
-    m = re.fullmatch(r"\{(\w+)\}", v)
-    if m:
-        v = params[m.group(1)]
-    return float(v)
-
-
-def read_core(netlist=None):
+def read_core(netlist_path=None):
     """Flatten ota_core one level: devices (MOS) and MIMs with top-level net names."""
-    subs = read_subckts(pathlib.Path(netlist) if netlist else ROOT / "ip" / "ota_core.sp")
+    path = pathlib.Path(netlist_path) if netlist_path else ROOT / "ip" / "ota_core.sp"
+    try:
+        subs = netlist.read(path).subckts
+    except netlist.NetlistError as e:
+        raise SystemExit(f"layout: {e}") from None
     if CELL not in subs:
-        raise SystemExit("ip/ota_core.sp has no .subckt ota_core")
-    ports, _, body = subs[CELL]
+        raise SystemExit(f"{path} has no .subckt ota_core")
+    top = subs[CELL]
     mos, mims = {}, {}
-    for line in body:
-        f = line.split()
-        inst = f[0]
-        pos = [t for t in f[1:] if "=" not in t]
-        sub = pos[-1]
-        ipar = dict(t.split("=", 1) for t in f[1:] if "=" in t)
+    for el in top.elements:
+        inst = el.name
+        if not inst.startswith("x"):
+            raise SystemExit(f"ota_core: {inst} ({el.where()}) is not a subcircuit instance")
+        sub = el.cell
         if sub not in subs:
             raise SystemExit(f"ota_core: {inst} instances unknown {sub}")
-        sports, sparams, sbody = subs[sub]
-        if len(sports) != len(pos) - 1:
-            raise SystemExit(f"ota_core: {inst} has {len(pos) - 1} nets, {sub} {len(sports)} ports")
-        params = dict(sparams, **ipar)
-        nmap = dict(zip(sports, pos[:-1]))
+        cell = subs[sub]
+        if len(cell.ports) != len(el.nets):
+            raise SystemExit(f"ota_core: {inst} has {len(el.nets)} nets, {sub} {len(cell.ports)} ports")
+        if cell.directives:
+            raise SystemExit(f"{sub}: '{cell.directives[0]}' is not read here")
+        params = dict(cell.params, **el.params)
+        params.update(cell.local)
+        nmap = dict(zip(cell.ports, el.nets))
         net = lambda n: nmap.get(n, f"{inst}.{n}")
-        for dl in sbody:
-            d = dl.split()
-            name = f"{inst}.{d[0]}"
-            dpos = [t for t in d[1:] if "=" not in t]
-            dpar = {k.lower(): v for k, v in (t.split("=", 1) for t in d[1:] if "=" in t)}
-            model = dpos[-1]
+        for d in cell.elements:
+            name = f"{inst}.{d.name}"
+            dpos, dpar, model = d.args, d.params, d.cell
             if "cap_mim_m3_1" in model:
                 mims[name] = dict(top=net(dpos[0]), bot=net(dpos[1]),
-                                  w=_num(dpar["w"], params), l=_num(dpar["l"], params))
+                                  w=_num(dpar["w"], params, name), l=_num(dpar["l"], params, name))
             elif re.search(r"[np]fet_01v8", model):
                 dd, gg, ss, bb = (net(x) for x in dpos[:4])
                 mos[name] = dict(d=dd, g=gg, s=ss, b=bb, model=model,
                                  pmos="pfet" in model, lvt=model.endswith("_lvt"),
-                                 w=_num(dpar["w"], params), l=_num(dpar["l"], params),
-                                 nf=int(_num(dpar.get("nf", "1"), params)),
-                                 m=int(_num(dpar.get("m", "1"), params)))
+                                 w=_num(dpar["w"], params, name), l=_num(dpar["l"], params, name),
+                                 nf=int(_num(dpar.get("nf", "1"), params, name)),
+                                 m=int(_num(dpar.get("m", "1"), params, name)))
             else:
-                raise SystemExit(f"{sub}: device {d[0]} of model {model} is not drawn here")
-    return ports, mos, mims
+                raise SystemExit(f"{sub}: device {d.name} of model {model} is not drawn here")
+    return top.ports, mos, mims
 
 
 # ---- the canvas: shapes by layer, each with its net, for the straight-wire slot search ------
@@ -590,8 +560,8 @@ def free_slot(cv, layer, fixed, lo, hi, width, net, space, horizontal, prefer=No
     raise SystemExit(f"layout: no free {layer} slot for {net} in [{lo:.2f}, {hi:.2f}]")
 
 
-def build(place_path, netlist=None):
-    ports, mos, mims = read_core(netlist)
+def build(place_path, netlist_path=None):
+    ports, mos, mims = read_core(netlist_path)
     place = tomllib.loads(place_path.read_text())
     fp = place["floorplan"]
     left, center = fp["left"], fp["center"]

@@ -295,13 +295,53 @@ def post_loop(folder):
     return 0
 
 
+def cm_pm_at(f, t, fc):
+    """(phase margin, phase at fc) of the CM loop [deg]. The phase is read at the crossover
+    alone, taken in (-270, 90] deg (a stable loop's lies between -180 and 0): in the track the
+    loop broken at vcmfb holds right-half-plane poles below 1 MHz (the OTA's output CM with its
+    tail gate held, the inputs on vcmi), so its phase rises from 0 at 1 kHz through +180 deg,
+    and an unwrap from the low end reads +247 where -113 is meant."""
+    lf = np.log(f)
+    tc = np.interp(math.log(fc), lf, t.real) + 1j * np.interp(math.log(fc), lf, t.imag)
+    ph = math.degrees(np.angle(tc))
+    ph -= 360.0 * math.floor((ph + 270.0) / 360.0)
+    if ph > 90.0:
+        ph -= 360.0
+    return 180.0 + ph, ph
+
+
+def post_cm(folder, phase=""):
+    """The CM loop broken at vcmfb, in the hold (benches/cm_loop.sp: cm_pm_deg, cm_fc_mhz,
+    cm_t0_db) or in the track (benches/cm_loop_track.sp, phase "_track": cm_pm_track_deg ...)."""
+    deck = run_deck(folder, os.path.join(opcheck.ROOT, "benches", f"cm_loop{phase}.sp"))
+    volts, margins = op_state(deck, os.path.join(folder, f"cm_loop{phase}_op.dat"))
+    for g, m in margins.items():
+        print(f"margin_{g}_mv = {m:.2f}")
+    reasons = cm_void(volts, [])
+    r = read_complex(os.path.join(folder, f"cm_loop{phase}.dat"), ["vx1", "ix1", "vx2", "ix2"])
+    t = tian(r["vx1"], r["ix1"], r["vx2"], r["ix2"])
+    fc, n_c = crossing(r["f"], t)
+    pm, ph_c = cm_pm_at(r["f"], t, fc)
+    print(f"{n_c} downward crossing(s) of |T| = 1, the crossover is the last; phase at "
+          f"{r['f'][0]:.3g} Hz {math.degrees(np.angle(t[0])):.1f} deg, at the crossover {ph_c:.1f} deg")
+    if reasons:
+        print(f"void operating point, no cm_pm{phase}_deg: " + "; ".join(reasons))
+        return 0
+    print(f"cm_t0{phase}_db = {20 * math.log10(abs(t[0])):.2f}")
+    print(f"cm_pm{phase}_deg = {pm:.3f}")
+    print(f"cm_fc{phase}_mhz = {fc / 1e6:.3f}")
+    return 0
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("boost", "loop"):
-        print("usage: boost_post.py boost | loop", file=sys.stderr)
+    posts = {"boost": post_boost, "loop": post_loop, "cm": post_cm,
+             "cm_track": lambda f: post_cm(f, "_track")}
+    if len(argv) != 2 or argv[1] not in posts:
+        print("usage: boost_post.py boost | loop | cm | cm_track", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        return post_boost(folder) if argv[1] == "boost" else post_loop(folder)
+        return posts[argv[1]](folder)
     except (PostError, opcheck.OpCheckError, pzfit.FitError) as e:
         print(f"boost_post: {e}", file=sys.stderr)
         return 1

@@ -18,7 +18,7 @@ other. Steps:
       switch  benches/model_switch.sp                         flip-switch turn-on delay
       slew    benches/model_slew.sp (open loop, twice)        slew rate, booster recovery
  2. the transistor settle of th_core: the settle bench's own deck, benches/settle.sp (its
-    stimulus benches/settle_src.inc and wires.inc, 20 warm-up frames), with its .param amp set
+    stimulus benches/settle_src.inc and wires.inc, 8 warm-up frames, a 200 ns measured hold), with its .param amp set
     for the 0.8 V step and the 50 mV step (amp = 0.4 and 0.025 a side), each one run, its
     record settle.dat measured by python/settle_post.py's functions;
  3. the model (Icarus Verilog): tests/tb_th_model.sv drives rtl/th_model.sv with the same
@@ -335,6 +335,8 @@ STEPS = (("800mv", "0.4"), ("050mv", "0.025"))
 TONES = (("nyq", 2039), ("low", 101))     # cycles of 4096 (coprime): 2.489 MHz, 123.3 kHz
 N_TONE = 4096
 NW_TONE = 4
+NW_SETTLE = 8          # the settle bench's warm-up frames (benches/settle.sp)
+HOLD_SETTLE_NS = 200   # and its measured hold (its tran stop)
 
 
 def main():
@@ -357,7 +359,8 @@ def main():
             compose("settle.sp", folder, header, netlist, {"amp": amp})
             ngspice(folder)
             mo = os.path.join(mdir, f"model_{tag}.dat")
-            run_model(mdir, svh, ["+mode=settle", f"+amp={amp}", "+noise=0", "+dt_ns=0.1"], mo)
+            run_model(mdir, svh, ["+mode=settle", f"+amp={amp}", f"+nw={NW_SETTLE}",
+                                   f"+hold={HOLD_SETTLE_NS}", "+noise=0", "+dt_ns=0.1"], mo)
             r = model_post.compare(os.path.join(folder, "settle.dat"), mo)
             sfx = "" if tag == "800mv" else f"_{tag}"
             print(f"settle_tr{sfx}_ns = {r['settle_tr_ns']:.3f}")

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Saturation margins of ota_core's devices from node voltages (readable on the drawn core).
 
-The device list (instance path, type, drain/gate/source/bulk nets, W, L, nf, m) is parsed from
-the ip/ netlists, flattened below the bench's ota_core instance (the instance line is read from
-the bench's deck, so the bench's own net names are used), so a resize needs no edit here. For
-each MOS of ota_main, boost_n and boost_p:
+The device list (instance path, type, drain/gate/source/bulk nets, W, L, nf, m) is read from
+the ip/ netlists by python/netlist.py, flattened below the bench's ota_core instance (the
+instance line is read from the bench's deck, so the bench's own net names are used), so a
+resize needs no edit here. For each MOS of ota_main, boost_n and boost_p:
 
     Vgs, Vds        from the node voltages that the bench wrote (|.| for PMOS)
     Vdsat           from the gm/ID tables of its device type at the corner (tables/), at that
@@ -43,6 +43,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import netlist  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 IP = os.path.join(ROOT, "ip")
 TABLES = os.path.join(ROOT, "tables")
@@ -56,54 +59,22 @@ class OpCheckError(RuntimeError):
     pass
 
 
-# ---- netlists ----------------------------------------------------------------------------
-
-def _logical_lines(path):
-    out = []
-    for raw in open(path):
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise OpCheckError(f"{path}: continuation with no line before it")
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line.strip())
-    return out
-
+# ---- netlists (read by python/netlist.py) -------------------------------------------------
 
 @functools.lru_cache(maxsize=None)
 def subckts(ip_dir=IP):
-    """Every .subckt of the ip/ files: name -> (ports, [(instance, nets, cell, params)])."""
-    defs = {}
-    for fn in sorted(os.listdir(ip_dir)):
-        if not fn.endswith(".sp"):
-            continue
-        cur = None
-        for line in _logical_lines(os.path.join(ip_dir, fn)):
-            low = line.lower()
-            if low.startswith(".subckt"):
-                tok = line.split()
-                ports = [t for t in tok[2:] if "=" not in t]
-                cur = (tok[1].lower(), ports, [])
-            elif low.startswith(".ends"):
-                if cur is not None:
-                    defs[cur[0]] = (cur[1], cur[2])
-                cur = None
-            elif cur is not None and low.startswith("x"):
-                tok = line.split()
-                plain = [t for t in tok[1:] if "=" not in t]
-                params = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
-                cur[2].append((tok[0].lower(), plain[:-1], plain[-1].lower(), params))
-    return defs
+    """Every .subckt of the ip/ files: name -> netlist.Subckt."""
+    try:
+        return netlist.read_dir(ip_dir).subckts
+    except netlist.NetlistError as e:
+        raise OpCheckError(str(e)) from None
 
 
 def _num(text):
-    m = re.fullmatch(r"\{?([-+0-9.eE]+)\}?", text.strip())
-    if not m:
-        raise OpCheckError(f"size '{text}' is not a number")
-    return float(m.group(1))
+    try:
+        return netlist.number(text)
+    except netlist.NetlistError:
+        raise OpCheckError(f"size '{text}' is not a number") from None
 
 
 def flatten(cell, path, port_nets, defs=None, group=None):
@@ -111,7 +82,7 @@ def flatten(cell, path, port_nets, defs=None, group=None):
     defs = defs or subckts()
     if cell not in defs:
         raise OpCheckError(f"no .subckt {cell} in {IP}")
-    ports, insts = defs[cell]
+    ports = defs[cell].ports
     if len(ports) != len(port_nets):
         raise OpCheckError(f"{path}: {cell} has {len(ports)} ports, the instance joins {len(port_nets)}")
     netmap = dict(zip(ports, port_nets))
@@ -119,7 +90,10 @@ def flatten(cell, path, port_nets, defs=None, group=None):
     def net(n):
         return netmap.get(n, f"{path}.{n}")
     out = []
-    for name, nets, sub, params in insts:
+    for el in defs[cell].elements:
+        if not el.name.startswith("x"):
+            continue
+        name, nets, sub, params = el.name, el.nets, el.cell, el.params
         m = MOS_RE.match(sub)
         if sub.startswith("sky130_fd_pr__cap_mim"):
             out.append({"kind": "cap", "name": f"{path}.{name}", "cell": cell, "group": group,
@@ -141,16 +115,18 @@ def flatten(cell, path, port_nets, defs=None, group=None):
 
 
 def deck_instance(deck, cell="ota_core"):
-    """(instance name, port nets) of the first instance of `cell` in a deck."""
+    """(instance name, port nets) of the first instance of `cell` in a deck (its own lines,
+    inside its subcircuits too; the files it includes are not read)."""
     if not os.path.isfile(deck):
         raise OpCheckError(f"deck {deck} not found")
-    for line in _logical_lines(deck):
-        tok = line.split()
-        if tok[0].lower().startswith("x"):
-            plain = [t for t in tok[1:] if "=" not in t]
-            if plain and plain[-1].lower() == cell:
-                return tok[0].lower(), [n.lower() for n in plain[:-1]]
-    raise OpCheckError(f"no instance of {cell} in {deck}")
+    try:
+        found = netlist.read(deck, includes=False, title=True).instances(cell)
+    except netlist.NetlistError as e:
+        raise OpCheckError(str(e)) from None
+    if not found:
+        raise OpCheckError(f"no instance of {cell} in {deck}")
+    el = found[0][1]
+    return el.name, el.nets
 
 
 def devices(deck, cell="ota_core", kind="mos"):
@@ -414,7 +390,6 @@ def main(argv=None):
     a.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     a.add_argument("--tag", default="")
     args = ap.parse_args(argv)
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     try:
         if args.cmd == "vth-tables":
             write_vth_tables(args.corner, args.device)

@@ -24,9 +24,15 @@ track-and-hold's gain of 1 (Cs/Cs). The steps bench writes one record a step, st
 gp_p) from their final values during the measured hold, and the time after p2's 50 % point
 at which xn_p last leaves +/- 1 mV of its final value (the booster's recovery, L3).
 
-The settle_2n bench (design review L2) writes two records of the same deck, settle_n.dat (N = 20
-warm-up frames) and settle_2n.dat (2N = 40): it prints settle_ns of the 2N record, settle_n_ns of
-the N record and dsettle_ns = |settle_ns - settle_n_ns| (agreement asked: 0.5 ns).
+The settle_2n bench (design review L2) writes two records of the same deck, settle_n.dat (N = 8
+warm-up frames, a 200 ns hold, the settle bench's step) and settle_2n.dat (2N = 16, a 500 ns
+hold, a finer step): it prints settle_ns and cm_mv of the 2N record, settle_n_ns and cm_n_mv of
+the N record, dsettle_ns = |settle_ns - settle_n_ns| (agreement asked: 0.5 ns) and
+dcm_mv = |cm_mv - cm_n_mv|.
+
+The settle bench also prints cm_hold_mv: the output CM error at the end of the product's hold,
+87.5 ns after p2's 50 % point (the converter samples there), beside cm_mv of the final-value
+window.
 
 The steps bench (steps of 50, 200 and 600 mV) also prints, for each step, slew_ns: the time after p2's 50 % point at which
 vod first comes within 10 % of the step of its final value (the end of the large-signal part),
@@ -37,7 +43,12 @@ same figures, unsuffixed, for its 0.8 V step (its record carries xn_p, gn_p, xp_
 op_xn_v, op_xp_v, op_incm_v: xn_p, xp_p and the OTA's input CM over the hold's last 20 ns, to
 set beside the DC benches' operating points (design review O2; ac and loop print the same).
 
-Usage: settle_post.py settle | settle_cu0 | settle_2n | offset | steps
+The warmup bench (make warmup) prints, for each warm-up hold k >= 2 of its record (every hold
+but the last, longer one), dvod_uv_k and dcm_uv_k: the change of the held value and of the
+output CM at the hold's end against hold k - 2 (the same sign), and first_quiet_hold, the first
+hold from which both stay under 10 uV.
+
+Usage: settle_post.py settle | settle_cu0 | settle_2n | offset | steps | warmup
 """
 import os
 import sys
@@ -50,6 +61,7 @@ from settling import SettlingError, settle_time  # noqa: E402
 BAND = 80e-6          # 0.01 % of the 0.8 V step
 FINAL_WINDOW = 50e-9
 DRIFT_LIMIT = 10e-6
+PRODUCT_HOLD = 87.5e-9  # the product's hold: 14 ticks of 6.25 ns from p2's rise
 
 
 def load(path):
@@ -205,8 +217,31 @@ def settle_figures(path, label=""):
     return rec, hl, k, ts, final, cm_final(rec, start, end)
 
 
+def warmup_figures(path):
+    """Drift of the held value and of the output CM from hold to hold of the same sign."""
+    rec, hl, _ = measured(path)
+    if len(hl) < 5:
+        raise SettlingError(f"{path}: {len(hl)} holds, at least 5 needed")
+    ends = [value_at(rec, e - 0.2e-9) for (_, e) in hl]
+    cms = [value_at(rec, e - 0.2e-9, "voc") for (_, e) in hl]
+    quiet = None
+    # the record's last hold is the measured one, longer than a warm-up hold: not compared
+    for k in range(2, len(hl) - 1):
+        dv, dc = abs(ends[k] - ends[k - 2]), abs(cms[k] - cms[k - 2])
+        print(f"dvod_uv_{k} = {dv * 1e6:.2f}")
+        print(f"dcm_uv_{k} = {dc * 1e6:.2f}")
+        if dv > DRIFT_LIMIT or dc > DRIFT_LIMIT:
+            quiet = None
+        elif quiet is None:
+            quiet = k
+    if quiet is None:
+        print("no quiet hold: the last hold still moved 10 uV or more")
+    else:
+        print(f"first_quiet_hold = {quiet}")
+
+
 def main(argv):
-    benches = ("settle", "settle_cu0", "settle_2n", "offset", "steps")
+    benches = ("settle", "settle_cu0", "settle_2n", "offset", "steps", "warmup")
     if len(argv) != 2 or argv[1] not in benches:
         print("usage: settle_post.py " + " | ".join(benches), file=sys.stderr)
         return 2
@@ -217,17 +252,22 @@ def main(argv):
             for amp in STEP_AMPS:
                 step_figures(os.path.join(folder, f"steps_{amp}.dat"), amp)
             return 0
+        if bench == "warmup":
+            warmup_figures(os.path.join(folder, "warmup.dat"))
+            return 0
         if bench == "settle_2n":
-            n = settle_figures(os.path.join(folder, "settle_n.dat"), " (N = 20)")
-            m = settle_figures(os.path.join(folder, "settle_2n.dat"), " (2N = 40)")
+            n = settle_figures(os.path.join(folder, "settle_n.dat"), " (N = 8)")
+            m = settle_figures(os.path.join(folder, "settle_2n.dat"), " (2N = 16)")
             if m:
                 print(f"final_v = {m[4]:.6f}")
                 print(f"settle_ns = {m[3] * 1e9:.3f}")
                 print(f"cm_mv = {m[5] * 1e3:.4f}")
             if n:
                 print(f"settle_n_ns = {n[3] * 1e9:.3f}")
+                print(f"cm_n_mv = {n[5] * 1e3:.4f}")
             if n and m:
                 print(f"dsettle_ns = {abs(m[3] - n[3]) * 1e9:.3f}")
+                print(f"dcm_mv = {abs(m[5] - n[5]) * 1e3:.4f}")
             return 0
         r = settle_figures(os.path.join(folder, bench + ".dat"))
         if r is None:
@@ -242,6 +282,9 @@ def main(argv):
         print(f"settle_ns = {ts * 1e9:.3f}")
         print(f"cm_mv = {cm * 1e3:.4f}")
         if bench == "settle":
+            if hl[k][1] - hl[k][0] < PRODUCT_HOLD:
+                raise SettlingError(f"the measured hold is shorter than the product's {PRODUCT_HOLD * 1e9} ns")
+            print(f"cm_hold_mv = {value_at(rec, hl[k][0] + PRODUCT_HOLD, 'voc') * 1e3:.4f}")
             recovery_figures(rec, hl[k][0], hl[k][1], final, bench + ".dat")
             # the operating point at the end of the hold, beside the DC benches' (design
             # review O2): mean of the last 20 ns

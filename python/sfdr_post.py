@@ -3,23 +3,24 @@
 
 Reads sfdr.dat, written by the deck in its run folder ($SIGNOFF_DIR, else the current folder)
 with wrdata: time, vod = v(outp) - v(outn), voc = output CM - VCM, vp2 = p2 at th_core's pin,
-vdd, isup = current into the supply pin. The held value of each frame is vod 1 ns before p2's falling 50 % point
-(the converter samples at the end of the hold). 64 holds form the coherent record
-(fin = 31/64 fs); python/spectrum.py gives SFDR and SNR of it (the transient holds no noise:
-its SNR is that of the numerics and is printed for information only). The power is the mean
-of vdd x isup over the 64 frames of the record.
+vdd, isup = current into the supply pin. The held value of each frame is vod 1 ns before p2's
+falling 50 % point (the converter samples at the end of the hold). python/spectrum.py gives SFDR
+and SNR of a coherent record (the transient holds no noise: its SNR is that of the numerics and
+is printed for information only).
 
-The record starts after the first NW = 14 holds (the warm-up, sized as the settle bench's from
-the CMFB's convergence). Prints sfdr_db, power_mw, cm_mv (the largest output CM error at the
-record's sampling instants, a figure of its own: design review R2) and amp_v, snr_tran_db.
-Exits non-zero on a missing, short or unreadable record; prints no figure where the warm-up has
-not converged (design review L2): the held amplitude of the two halves of the record differing
-by more than 0.1 %, or the mean output CM of the two halves of the record (each covering the
-same |vod| values) more than 10 uV apart.
+`sfdr_post.py` (the sfdr bench): two records of 32 holds at fin = 15/32 fs, after N = 8 and
+after 2N = 16 warm-up holds (design review L2). Prints sfdr_db, power_mw (the mean of vdd x isup
+over the record), cm_mv (the largest output CM error at the record's sampling instants, a figure
+of its own: design review R2), amp_v and snr_tran_db of the 2N record; sfdr_n_db of the N record;
+dsfdr_db = |sfdr_db - sfdr_n_db| (agreement asked: 0.5 dB).
 
-`sfdr_post.py 2n` (the sfdr_2n bench, design review L2) reads one longer record and takes two
-records from it, after N = 14 and after 2N = 28 warm-up holds: sfdr_db is the 2N record's,
-sfdr_n_db the N record's, dsfdr_db = |sfdr_db - sfdr_n_db| (agreement asked: 0.5 dB).
+`sfdr_post.py long` (sfdr_long, make sfdr-long): one record of 64 holds at fin = 31/64 fs after
+14 warm-up holds; prints sfdr_db, amp_v, cm_mv and power_mw of it.
+
+Exits non-zero on a missing, short or unreadable record; prints no figure of a record whose
+warm-up has not converged (design review L2): the held amplitude of its two halves differing by
+more than 0.1 %, or the mean output CM of its two halves (each covering the same |vod| values)
+more than 10 uV apart.
 """
 import os
 import sys
@@ -29,9 +30,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spectrum import SpectrumError, analyse  # noqa: E402
 
-N_REC = 64
-NW = 14
-CYCLES = 31
+MODES = {"n": (32, 15, 8), "long": (64, 31, 14)}   # holds a record, cycles in it, N
 T_BEFORE = 1e-9
 DRIFT_LIMIT = 10e-6
 
@@ -63,25 +62,26 @@ def hold_ends(r):
             for k in np.nonzero(above[:-1] & ~above[1:])[0]]
 
 
-def record(r, falls, nw, label):
-    """Spectrum, power and warm-up test of the 64 holds after the first nw; None if open."""
-    if len(falls) < nw + N_REC:
-        raise SpectrumError(f"only {len(falls)} holds in the record, {nw + N_REC} needed")
+def record(r, falls, nw, label, n_rec, cycles):
+    """Spectrum, power, largest CM error and warm-up test (reason or None) of the n_rec holds
+    after the first nw."""
+    if len(falls) < nw + n_rec:
+        raise SpectrumError(f"only {len(falls)} holds in the record, {nw + n_rec} needed")
     t = r["time"]
-    ends = np.array(falls[nw:nw + N_REC])
+    ends = np.array(falls[nw:nw + n_rec])
     samples = np.interp(ends - T_BEFORE, t, r["vod"])
-    res = analyse(samples, CYCLES)
-    frame = (ends[-1] - ends[0]) / (N_REC - 1)
+    res = analyse(samples, cycles)
+    frame = (ends[-1] - ends[0]) / (n_rec - 1)
     sel = (t >= ends[0] - frame) & (t <= ends[-1])
     power = float(np.trapezoid(r["vdd"][sel] * r["isup"][sel], t[sel]) / (t[sel][-1] - t[sel][0]))
-    first, second = samples[: N_REC // 2], samples[N_REC // 2:]
+    first, second = samples[: n_rec // 2], samples[n_rec // 2:]
     a1, a2 = np.max(np.abs(first)), np.max(np.abs(second))
     cm = np.interp(ends - T_BEFORE, t, r["voc"])
     # the output CM at the sampling instants follows the signal (even order, about 0.1 mV at
     # full scale); with 31 cycles in 64 samples the second half repeats the first half's |vod|
     # sample by sample (the phase moves by 31 pi), so the halves' mean CM differ only by drift
-    dcm = abs(float(np.mean(cm[: N_REC // 2]) - np.mean(cm[N_REC // 2:])))
-    print(f"record{label}: {N_REC} holds after {nw} warm-up holds, {ends[0] * 1e6:.4f} to "
+    dcm = abs(float(np.mean(cm[: n_rec // 2]) - np.mean(cm[n_rec // 2:])))
+    print(f"record{label}: {n_rec} holds after {nw} warm-up holds, {ends[0] * 1e6:.4f} to "
           f"{ends[-1] * 1e6:.4f} us; peak {a1:.5f} / {a2:.5f} V in the two halves; CM drift "
           f"{dcm * 1e6:.2f} uV")
     reason = None
@@ -94,40 +94,38 @@ def record(r, falls, nw, label):
 
 def main(argv):
     mode = argv[1] if len(argv) > 1 else "n"
-    if mode not in ("n", "2n"):
-        print("usage: sfdr_post.py [n | 2n]", file=sys.stderr)
+    if mode not in MODES or len(argv) > 2:
+        print("usage: sfdr_post.py [long]", file=sys.stderr)
         return 2
+    n_rec, cycles, nw = MODES[mode]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         r = load(os.path.join(folder, "sfdr.dat"))
         falls = hold_ends(r)
-        res, power, cm, reason = record(r, falls, NW, "")
-        if mode == "2n":
-            res2, _, cm2, reason2 = record(r, falls, 2 * NW, " (2N)")
+        if mode == "long":
+            res, power, cm, reason = record(r, falls, nw, "", n_rec, cycles)
+        else:
+            res_n, _, _, reason_n = record(r, falls, nw, " (N)", n_rec, cycles)
+            res, power, cm, reason = record(r, falls, 2 * nw, " (2N)", n_rec, cycles)
     except SpectrumError as e:
         print(f"sfdr_post: {e}", file=sys.stderr)
         return 1
     print(f"power_mw = {power * 1e3:.4f}")
-    if mode == "n":
-        if reason:
-            print(f"no figure: {reason}")
-            return 0
+    if reason:
+        print(f"no figure{'' if mode == 'long' else ' (2N)'}: {reason}")
+    else:
         print(f"amp_v = {res['amplitude']:.5f}")
         print(f"snr_tran_db = {res['snr_db']:.2f}")
         print(f"cm_mv = {cm * 1e3:.4f}")
         print(f"sfdr_db = {res['sfdr_db']:.2f}")
+    if mode == "long":
         return 0
-    if reason2:
-        print(f"no figure (2N): {reason2}")
+    if reason_n:
+        print(f"no figure (N): {reason_n}")
     else:
-        print(f"cm_mv = {cm2 * 1e3:.4f}")
-        print(f"sfdr_db = {res2['sfdr_db']:.2f}")
-    if reason:
-        print(f"no figure (N): {reason}")
-    else:
-        print(f"sfdr_n_db = {res['sfdr_db']:.2f}")
-    if not reason and not reason2:
-        print(f"dsfdr_db = {abs(res2['sfdr_db'] - res['sfdr_db']):.2f}")
+        print(f"sfdr_n_db = {res_n['sfdr_db']:.2f}")
+    if not reason and not reason_n:
+        print(f"dsfdr_db = {abs(res['sfdr_db'] - res_n['sfdr_db']):.2f}")
     return 0
 
 

@@ -22,22 +22,24 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import netlist  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 N_INST = 9
 
 
 def devices(path):
-    """MOS devices of the sw_boot subcircuit: {name: (d, g, s, b)}."""
-    out, inside = {}, False
-    for line in open(path):
-        if line.startswith(".subckt sw_boot "):
-            inside = True
-            continue
-        if inside and line.startswith(".ends"):
-            break
-        tok = line.split()
-        if inside and tok and not line.startswith("*") and len(tok) > 5 and re.match(r"sky130_fd_pr__[np]fet", tok[5]):
-            out[tok[0]] = tuple(tok[1:5])
+    """MOS devices of the sw_boot subcircuit: {name: (d, g, s, b)} (python/netlist.py reads it)."""
+    sub = netlist.read(path, includes=False).subckts.get("sw_boot")
+    if sub is None:
+        raise ValueError(f"no .subckt sw_boot in {path}")
+    out = {}
+    for el in sub.elements:
+        if el.name.startswith("x") and re.match(r"sky130_fd_pr__[np]fet", el.cell):
+            if len(el.nets) != 4:
+                raise ValueError(f"{el.where()}: MOS {el.name} with {len(el.nets)} nets")
+            out[el.name] = tuple(el.nets)
     if not out:
         raise ValueError(f"no MOS device found in .subckt sw_boot of {path}")
     return out

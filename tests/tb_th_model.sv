@@ -7,7 +7,7 @@
 //
 // +mode=settle: frames 0..nw-1 are warm-up with the input sign alternating (+ in even frames),
 //   amplitude +amp=<V> a side; frame nw (+) is measured: its p2 rises at 312.6 ns + 200 nw and
-//   stays high for 500 ns. Writes +out=<file>: time, vod, voc, vp2, vdd every 0.1 ns (the
+//   stays high for +hold=<ns> (default 500; the settle bench's 200 from python/model_bench.py). Writes +out=<file>: time, vod, voc, vp2, vdd every 0.1 ns (the
 //   settle benches' record, read by python/settle_post.py's functions).
 // +mode=tone: +cycles=M of +n=N samples (coherent), 0.3 V a side (1.2 Vpp differential), after
 //   +nw=<warm-up frames>; writes +out=<file>: one line a frame, its index and vod at p2's fall.
@@ -17,7 +17,7 @@ module tb_th_model;
   real vdd, vss, inp, inn, outp, outn, vcm, iref;
   logic p1, p1e, p2, rst;
   integer nw, n, cycles, fd, k, mode_tone;
-  real amp, sgn, t0, tend;
+  real amp, sgn, t0, tend, hold;
   string mode, out;
 
   th_model dut (.vdd(vdd), .vss(vss), .inp(inp), .inn(inn), .outp(outp), .outn(outn),
@@ -61,6 +61,7 @@ module tb_th_model;
     if (!$value$plusargs("out=%s", out)) out = "model.dat";
     if (!$value$plusargs("nw=%d", nw)) nw = 20;
     if (!$value$plusargs("amp=%f", amp)) amp = 0.4;
+    if (!$value$plusargs("hold=%f", hold)) hold = 500.0;
     if (!$value$plusargs("n=%d", n)) n = 4096;
     if (!$value$plusargs("cycles=%d", cycles)) cycles = 1;
     mode_tone = (mode == "tone") ? 1 : 0;
@@ -90,12 +91,12 @@ module tb_th_model;
     #206.35;
     for (f = 0; f <= last; f = f + 1) begin
       if (mode_tone == 0 && f == nw) begin
-        // measured frame: sample, then a 500 ns hold
+        // measured frame: sample, then the measured hold
         p1 = 1; p1e = 1;
         #93.75 p1e = 0;
         #6.25 p1 = 0;
         #6.25 p2 = 1;
-        #500.0;
+        #(hold);
         disable phases;
       end
       p1 = 1; p1e = 1;
@@ -114,7 +115,7 @@ module tb_th_model;
   initial begin
     if (mode_tone == 0) begin
       $fdisplay(fd, "time vod voc vp2 vdd");
-      tend = 312.5 + nw * FRAME + 500.0;
+      tend = 312.5 + nw * FRAME + hold;
       while ($realtime < tend - 0.05) begin
         #0.1;
         $fdisplay(fd, "%.12e %.12e %.12e %.12e %.12e", $realtime * 1.0e-9, outp - outn,

@@ -5,31 +5,17 @@ flip switches of th_flip as their main devices), and benches/noise_cu0.inc holds
 without its cu_pair instances. Each copy must carry the product's sizes and instances.
 """
 import os
-import re
+
+import netlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def subckt(path, name):
-    """Instance lines of one .subckt (continuations joined), keyed by instance name."""
-    lines, inside, out = open(os.path.join(ROOT, path)).read().splitlines(), False, []
-    for line in lines:
-        if re.match(rf"\.subckt\s+{name}\s", line):
-            inside = True
-            continue
-        if inside and re.match(rf"\.ends\s+{name}\b", line):
-            break
-        if inside and not line.startswith("*") and line.strip():
-            if line.startswith("+") and out:
-                out[-1] += " " + line[1:].strip()
-            else:
-                out.append(line.strip())
-    assert out, f"no .subckt {name} in {path}"
-    return {ln.split()[0]: ln for ln in out}
-
-
-def params(line):
-    return dict(re.findall(r"(\w+)=([^\s]+)", line))
+    """The elements of one .subckt (python/netlist.py reads the file), keyed by name."""
+    sub = netlist.read(os.path.join(ROOT, path), includes=False).subckts.get(name)
+    assert sub is not None and sub.elements, f"no .subckt {name} in {path}"
+    return {el.name: el for el in sub.elements}
 
 
 def test_hold_dc_switches_follow_th_core():
@@ -38,18 +24,18 @@ def test_hold_dc_switches_follow_th_core():
     hold = subckt("benches/hold_dc.inc", "th_hold_dc")
     for name in ("xs_p", "xs_n", "xt_p", "xt_n", "xr_o", "xcs_p", "xcs_n",
                  "xrin_pn", "xrin_pp", "xrin_nn", "xrin_np"):
-        assert params(hold[name]) == params(sw[name]), name
-        assert hold[name].split()[-1 - len(params(sw[name]))] == sw[name].split()[-1 - len(params(sw[name]))], name
+        assert hold[name].params == sw[name].params, name
+        assert hold[name].cell == sw[name].cell, name
     for side in ("p", "n"):
-        product = params(fl[f"xf_{side}"])
-        standin = params(hold[f"xmf_{side}"])
+        product = fl[f"xf_{side}"].params
+        standin = hold[f"xmf_{side}"].params
         assert standin["w"] == product["w"] and standin["l"] == "0.15", side
 
 
 def test_ota_core_cu0_is_ota_core_without_cu_pair():
     core = subckt("ip/ota_core.sp", "ota_core")
     cu0 = subckt("benches/noise_cu0.inc", "ota_core_cu0")
-    kept = {k: v for k, v in core.items() if not v.endswith("cu_pair") and "cu_pair" not in v.split()[-3:]}
+    kept = {k: v for k, v in core.items() if v.cell != "cu_pair"}
     assert set(cu0) == set(kept)
     for k in kept:
-        assert cu0[k].split() == kept[k].split(), k
+        assert (cu0[k].args, cu0[k].params) == (kept[k].args, kept[k].params), k

@@ -19,7 +19,7 @@ and 4). The OTA (`ota_core`) is a block of its own, for the 1.5-bit pipeline MDA
                  p1e ─[sw_boot]─┤            │ boost_p   NMOS-in FC, PMOS casc │──► outn ─┼─ CL 1p
  inn ──[sw_boot]── Cs_n 1p ─────┘ xin_p      │ cu_pair×2 C_U, MIM, cross-coupl.│          │
                   (mirror of the p side)     └────────────▲────────────────────┘ [sw_boot p1] reset
-                                                vcmfb ────┘◄── cmfb_sc (p1, p2, rst) ◄── outp, outn, vcm
+                                                vcmfb ────┘◄── cmfb_sc (p1, p1e, p2, rst) ◄── outp, outn, vcm
  iref ─► bias ─► every bias voltage, vcmi (input-pair replica) and the xn, xp references
  clk, rst_n ─► th_clkgen (rtl) ─► p1, p1e, p2, rst ─► phase drivers in th_core
 ```

@@ -249,3 +249,41 @@ showed it. Scratch runs lie in `build/work/<worker>/` (not committed); sign-off 
     units nominal against 754 with the doublets dropped: the large-signal overshoot's timing
     dominates it). Fix: the gap window opens at the transistor's last exit from 1 % of the step.
     Run: the model bench at tt, nominal and under tests/faults/model_no_doublet.patch.
+53. **The first CM error amplifier left +1.66 mV of output CM at tt.** Symptom: the hold's CM
+    +1.66 mV, converged (settle timing with 6 warm-up frames, s, sr and vcmfb written; `signoff
+    sim` at tt, extracted core). Cause: s's and sr's sampling gates (0.84/2.52 um, PMOS three
+    times the NMOS) opened on p1e: sr, on the ideal vcm, kept +1.45 mV of their charge, s, still
+    joined to the outputs, +0.13 mV. Fix: wp = wn for those gates (+0.31 mV at tt, but ss_cold
+    +1.16, ss_hot +2.92 mV), then bottom-plate sampling: the Cc plates leave vcm on p1e, s leaves
+    the outputs 6.25 ns later on p1, and sr gets a twin plate on the same phases (tt +0.03,
+    ss_cold +1.08, ss_hot +2.55, ff_cold +0.48, ff_hot +0.20 mV; same deck at each corner).
+54. **Twice the amplifier's tail alone lowered the CM loop's margin and widened the CM error**
+    (PM 62 / 64 / 66 deg at tt / ss_hot / ss_cold, cm_loop; hold CM +1.00, -3.45, -2.74 mV, the
+    settle timing of entry 53). Cause: the PI zero (gm / 2 Cp) moved towards the crossover. Not
+    kept alone; kept with Cp doubled (entry 56).
+55. **model_gap_800mv rose from 22.2 to 33.6 units with the CM amplifier** (the model bench at
+    tt). Cause: the hold's output CM, kicked about -35 mV by the flip, came back more slowly
+    (+9.0 mV 25 ns after p2, +0.8 mV with the passive CMFB; settle bench at tt, both designs);
+    the model has no CM path, so the transistor's CM-to-differential share shows as gap.
+    Tried: Cp 300 fF (gap 23.8, but the hold CM +0.59 mV at tt, its integral tail slower), the
+    amplifier's tail halved (gap 34.4, CM +0.95 mV). Fix: entry 56.
+56. **The CM loop's track phase had less margin than its hold.** Symptom: CM errors of -6.7 to
+    +2.2 mV at the ss corners, different for every sizing tried (tail 4x; PMOS mirror 8 um; pair
+    16 um; settle and cm_loop at tt, ss_cold, ss_hot). Cause: in the track s is on the outputs
+    through its gates, and the OTA's inputs sit on vcmi: the loop broken at vcmfb holds right-
+    half-plane poles below 1 MHz, and its margin was 54.9 deg at ff_hot with Cp 200 fF
+    (cm_loop_track, a bench added for it). Fix: Cp 400 fF a side with the amplifier's tail at
+    6.8 uA: PM 77-82 deg in the hold, 65-77 deg in the track, model_gap_800mv 18.6 at tt; the
+    hold CM still +1.44 (ss_cold) and +1.53 mV (ss_hot): the track's CM still moves about
+    0.1 mV/ns at its end there (pending th:spec:cm). Runs: `signoff sim signoff/th.toml settle
+    cm_loop cm_loop_track model --corner ...`.
+57. **The C_U-reversal fault patch stopped applying** after comment lines were moved in
+    ip/ota_core.sp. Cause: its hunk had no context lines and a fixed line number. Fix: the patch
+    is written with `diff -u` (three lines of context). Run: `git apply --check` on every patch
+    in tests/faults/.
+58. **Each sfdr run took over 25 minutes of one core** on a clean-clone CI machine (the
+    issue's run of 9cab351). Cause: 78 frames (14 warm-up, 64 holds) at a 0.097 ns step, and a
+    second deck (sfdr_2n) of 92 frames for the warm-up check. Fix: one deck of 48 frames at a
+    0.247 ns step, with 32-hold records after N = 8 and 2N = 16 frames (sfdr_2n_agree from the
+    same run): 230 s at tt here (`signoff sim signoff/th.toml sfdr --corner tt`); the 64-hold,
+    0.097 ns record is `make sfdr-long` (490 s here), recorded in the Sweeps record.
