@@ -1,7 +1,7 @@
 * cmfb_sc: common-mode loop of the main OTA
 * Ports: vdd vss outp outn vcm vb_n vcmfb p1 p1e p1eb p2 p2b rst
 * Proportional path Cp (outputs to vcmfb); integral path through a CM error amplifier whose
-* input s is sampled in track and driven by Cc in the hold (the datasheet's CM loop section)
+* input s is sampled in track and driven by Cc in the hold (the design notes by block, cmfb_sc)
 
 * transmission gate: nfet_01v8_lvt + pfet_01v8_lvt, l = 0.35 (lvt minimum); at 1.7 V, -40 C
 * (ss) both devices conduct at 0.9 V (|Vgs| 0.8 V)

@@ -7,7 +7,9 @@ a side, a 1 pF load a side, 1.2 Vpp differential full scale, VCM = 0.9 V, VDD 1.
 two folded-cascode boosters, each with cross-coupled cap_mim_m3_1 capacitors C_U across its
 inputs that tame the booster's pole-zero doublet (Joshi, Shrimali and Sharma, "Systematic
 design approach for a gain boosted telescopic OTA with cross-coupled capacitor", sections 3
-and 4). The OTA (`ota_core`) is a block of its own, for the 1.5-bit pipeline MDAC that follows.
+and 4). Its output common mode is held by a CM loop with an error amplifier whose offset is
+sampled out each frame (`cmfb_sc`). The OTA (`ota_core`) is a block of its own, for the 1.5-bit
+pipeline MDAC that follows.
 
 ```
             p1 (sw_boot)             p2 (sw_boot, flip)
@@ -27,51 +29,57 @@ and 4). The OTA (`ota_core`) is a block of its own, for the 1.5-bit pipeline MDA
 ## Results
 
 Figures of CI's sign-off run (`bash .ci/run`, that is `signoff run signoff/th.toml -j 8` after
-`make extract`) on a clean clone, 2026-12-25, 68 minutes on 8 cores with the datasheet (an earlier run of the
-same sign-off gave the same figures in 56 minutes): every row on the extracted ota_core (Magic's
-extraction, capacitance, its parallel fingers merged into m copies by
-`layout/merge_fingers.py`), the other cells (cmfb_sc, bias, sw_boot) as schematics with the
-wire loads of `benches/wires.inc`. Corners: tt 1.8 V 27 C; ss_cold 1.7 V -40 C; ss_hot 1.7 V
-125 C; ff_cold 1.9 V -40 C; ff_hot 1.9 V 125 C; the snr rows at 125 C at each. Missed rows
+`make extract`) on a clean clone of 54c0f4c, 2026-12-25: 17.7 minutes on 8 cores with the
+datasheet, 105.9 core-minutes of simulation (on 2 cores its runs take about 53 minutes); every
+row on the extracted ota_core (Magic's extraction, capacitance, its parallel fingers merged into
+m copies by `layout/merge_fingers.py`), the other cells (cmfb_sc, bias, sw_boot) as schematics
+with the wire loads of `benches/wires.inc`. Corners: tt 1.8 V 27 C; ss_cold 1.7 V -40 C; ss_hot
+1.7 V 125 C; ff_cold 1.9 V -40 C; ff_hot 1.9 V 125 C; the snr rows at 125 C at each. Missed rows
 stand in `signoff/pending` with their figures and attempts. The datasheet,
 [docs/datasheet.md](docs/datasheet.md), holds every row at every corner with its schematic
-column at tt, and the main curves; `make datasheet` writes it from a sign-off run.
+column at tt, the main curves and the sign-off's time by bench, corner and sample; `make
+datasheet` writes it from a sign-off run.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| settle, 0.01 % of a 0.8 V step (<= 80 ns) | 34.05 | 33.82 | 35.45 | 29.34 | 37.18 | met |
-| settle_mismatch, 30 samples at tt (<= 80 ns) | 31.76-36.59 | | | | | met (30 of 30) |
+| settle, 0.01 % of a 0.8 V step (<= 80 ns) | 35.40 | 35.45 | 36.28 | 30.78 | 38.75 | met |
+| settle_mismatch, 30 samples at tt (<= 80 ns) | 32.85-38.77 | | | | | met (30 of 30) |
 | gain (>= 80 dB) | 107.2 | 109.9 | 103.4 | 108.8 | 82.9 | met |
-| pm_main (>= 60 deg) | 85.8 | 86.2 | 85.9 | 85.7 | 85.3 | met |
+| pm_main (>= 60 deg) | 86.6 | 87.4 | 86.9 | 86.3 | 85.9 | met |
 | pm_boost_n (>= 70 deg) | 73.7 | 73.1 | 73.8 | 73.2 | 74.7 | met |
 | pm_boost_p (>= 70 deg) | 73.2 | 74.2 | 74.6 | 71.9 | 77.0 | met |
-| sfdr, 1.2 Vpp at 31/64 fs (>= 70 dB) | 98.1 | 101.2 | 94.3 | 91.0 | 90.5 | met |
-| snr at 125 C, estimate (>= 67 dB) | 67.80 | 67.96 | 67.96 | 67.67 | 67.67 | met |
-| power at tt (<= 2.5 mW) | 1.98 | | | | | met |
-| model_settle, model against transistors, 0.8 V step (<= 10 %) | 0.86 | | | | | met |
-| stretch: sfdr (>= 78 dB at tt) | 98.1 | | | | | met |
-| stretch: settle (<= 50 ns at tt) | 34.05 | | | | | met |
-| reported: settle_cu0 (ns), C_U = 0, schematic ota_core | 27.48 | 27.22 | 32.66 | 20.79 | 27.68 | reported |
-| reported: offset sigma, 30 samples (mV) | 1.53 | | | | | reported |
+| sfdr, 1.2 Vpp at 15/32 fs, 32 holds (>= 70 dB) | 106.7 | 104.4 | 106.1 | 106.4 | 106.3 | met |
+| snr at 125 C, estimate (>= 67 dB) | 67.88 | 68.03 | 68.03 | 67.76 | 67.76 | met |
+| power at tt (<= 2.5 mW) | 1.99 | | | | | met |
+| model_settle, model against transistors, 0.8 V step (<= 10 %) | 0.37 | | | | | met |
+| stretch: sfdr (>= 78 dB at tt) | 106.7 | | | | | met |
+| stretch: settle (<= 50 ns at tt) | 35.40 | | | | | met |
+| reported: settle_cu0 (ns), C_U = 0, schematic ota_core | 28.60 | 28.85 | 37.20 | 23.68 | 26.14 | reported |
+| reported: offset sigma, 30 samples (mV) | 1.78 | | | | | reported |
 | reported: area of the drawn ota_core | 17173 um2 (175.68 x 97.75 um) | | | | | reported |
 | own: doublet_ratio_n, f_zd/f_u (1.4-3) | 1.77 | 1.90 | 1.81 | 1.79 | 1.57 | met |
 | own: doublet_ratio_p, f_zd/f_u (1.4-3) | 1.87 | 1.72 | 1.68 | 2.16 | 1.74 | met |
-| own: cm, output CM error (+/-1 mV) | 0.06 | 1.55 | 0.19 | -0.08 | -1.89 | pending |
-| own: cm_mismatch, 30 samples (+/-1 mV) | -9.71 to 8.91 | | | | | pending (26 of 30 outside) |
+| own: cm, output CM error, final-value window (+/-1 mV) | 0.22 | 1.42 | 1.49 | 0.24 | 0.22 | pending |
+| own: cm_hold, output CM error 87.5 ns after p2 (+/-1 mV) | 0.22 | 1.44 | 1.47 | 0.25 | 0.23 | pending |
+| own: cm_mismatch, 30 samples (+/-1 mV) | -0.27 to 0.61 | | | | | met (30 of 30) |
+| own: cm_pm / cm_pm_track, CM loop in the hold / track (>= 60 deg) | 79.2 / 69.1 | 81.8 / 76.8 | 79.3 / 72.9 | 79.4 / 65.1 | 77.3 / 65.1 | met |
 | own: margin_main / margin_bn / margin_bp (>= 40 mV) | 68 / 62 / 82 | 62 / 41 / 62 | 71 / 67 / 81 | 55 / 55 / 74 | 70 / 45 / -89 | boost_p at ff_hot pending |
-| own: recovery_800mv, booster recovery / slewing (<= 1) | 3.74 | 3.66 | 2.31 | 4.10 | 3.09 | pending |
+| own: recovery_800mv, booster recovery / slewing (<= 1) | 3.76 | 3.52 | 2.36 | 4.08 | 3.03 | pending |
 | own: sw_stress, sw_boot (<= 1.95 V) | 2.23 | 2.23 | 2.20 | 2.29 | 2.27 | pending |
-| own: step_50mv / 200mv / 600mv (<= 80 ns) | 17.1 / 21.1 / 27.1 | 16.3 / 20.3 / 27.3 | 21.9 / 27.0 / 27.9 | 13.7 / 17.0 / 23.9 | 18.6 / 23.0 / 29.3 | met |
-| own: settle_2n (2N = 40 frames) and its agreement with N = 20 (<= 0.5 ns) | 34.05, 0.00 | 33.82, 0.00 | | | | met |
-| own: sfdr_2n_agree, N = 14 against 2N = 28 frames (<= 0.5 dB) | 0.00 | | | | | met |
+| own: step_50mv / 200mv / 600mv (<= 80 ns) | 17.9 / 22.2 / 27.9 | 17.6 / 21.7 / 28.2 | 23.2 / 28.5 / 29.1 | 14.3 / 17.8 / 24.9 | 19.5 / 24.0 / 30.2 | met |
+| own: settle_2n (16 frames, 500 ns hold, 0.097 ns step) and its agreement with settle (<= 0.5 ns) | 35.41, 0.013 | 35.48, 0.033 | | | | met |
+| own: sfdr_2n_agree, 32 holds after 8 against after 16 frames (<= 0.5 dB) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met |
 | own: ron_sampling / ron_flip (<= 400 / 3000 ohm) | 118 / 319 | 116 / 317 | 182 / 516 | 63 / 212 | 159 / 428 | met |
-| own: snr_cu0 at 125 C (reported) | 68.31 | 68.46 | 68.46 | 68.15 | 68.15 | reported |
+| own: snr_cu0 at 125 C (reported) | 68.37 | 68.51 | 68.51 | 68.22 | 68.22 | reported |
 | own: logic_failures (= 0, once) | 0 | | | | | met |
-| own: model_settle_050mv, 50 mV step (<= 10 %) | 4.21 | | | | | met |
-| own: model_gap_800mv / model_gap_050mv, waveform gap over the linear tail in 80 uV units (<= 25 / 1.5625) | 22.17 / 1.13 | | | | | met |
-| reported: the model's long records, 4096 samples: sfdr / snr near Nyquist; at 123 kHz (dB) | 93.1 / 69.05; 92.9 / 69.00 | | | | | reported |
+| own: model_settle_050mv, 50 mV step (<= 10 %) | 4.00 | | | | | met |
+| own: model_gap_800mv / model_gap_050mv, waveform gap over the linear tail in 80 uV units (<= 25 / 1.5625) | 18.93 / 1.13 | | | | | met |
+| reported: the model's long records, 4096 samples: sfdr / snr near Nyquist; at 123 kHz (dB) | 93.2 / 69.12; 93.0 / 69.07 | | | | | reported |
 | own: th_clkgen hardened, setup / hold slack at the flow's slow and fast corners (>= 0 ns, once) | slow 0.649 / 0.652, fast 1.790 / 0.164 | | | | | met |
 | own: th_clkgen DRC violations, STA issues (= 0); gate-level failures, synthesised / final (= 0); cells | 0, 0; 0 / 0; 42 | | | | | met |
+
+Every fault of `signoff/th.toml` (six, among them the CM loop without its proportional path,
+tests/faults/cmfb_no_cp.patch, on cm_pm) was caught in the same run.
 
 The drawn core alone (`signoff run signoff/ota_core.toml` in the same CI run): DRC clean in
 Magic and in KLayout's deck, LVS clean in netgen, extraction, its layout fault caught;
@@ -82,25 +90,26 @@ against the sign-off run):
 
 | figure at tt | schematic | extracted |
 |---|---|---|
-| settle (ns) | 31.96 | 34.05 |
+| settle (ns) | 33.28 | 35.40 |
 | gain (dB) | 107.18 | 107.16 |
 | f_u, ac bench (MHz) | 86.6 | 83.5 |
-| pm_main (deg) | 86.1 | 85.8 |
+| pm_main (deg) | 87.0 | 86.6 |
 | pm_boost_n / pm_boost_p (deg) | 73.6 / 74.1 | 73.7 / 73.2 |
 | doublet_ratio_n / doublet_ratio_p | 1.92 / 1.88 | 1.77 / 1.87 |
-| snr at 125 C (dB) | 67.78 | 67.80 |
-| recovery_800mv | 3.31 | 3.74 |
-| cm (mV) | 0.04 | 0.06 |
+| snr at 125 C (dB) | 67.86 | 67.88 |
+| recovery_800mv | 3.17 | 3.76 |
+| cm (mV) | 0.23 | 0.22 |
+| cm_pm (deg) | 80.2 | 79.2 |
 
 settle_cu0 has no drawn variant: it is the schematic figure in both columns' comparisons.
 
 The model (`rtl/th_model.sv`, bench `model` at tt) takes every parameter from its own runs of
 the block decks: the loop bench's T(s) fitted and its closed-loop modes (the roots of 1 + T,
 with boost_n's doublet), the ac bench's gain at VCM and at +/-0.3 V, an open-loop run of
-ota_core for the slew rate (65.0 V/us) and, from the same run's release, the boosters' recovery,
+ota_core for the slew rate (60.9 V/us) and, from the same run's release, the boosters' recovery,
 a flip-switch deck for the switch's turn-on, and the noise bench. It settles the 0.8 V step in
-33.75 ns against the transistors' 34.05 ns, the 50 mV step in 16.35 against 17.07 ns. Its long
-records' SNR (69.05 and 69.00 dB) agrees with the noise bench's estimate at tt (69.06 dB), which
+35.53 ns against the transistors' 35.40 ns, the 50 mV step in 17.21 against 17.92 ns. Its long
+records' SNR (69.12 and 69.07 dB) agrees with the noise bench's estimate at tt (69.14 dB), which
 checks the model's noise code, not the circuit; its SFDR is noise-limited (its one static
 nonlinearity is the gain's fall at +/-0.3 V). The gap rows' window and limits were set after the
 nominal and the doublet-fault figures were seen (docs/review.md, V5).
@@ -110,7 +119,7 @@ The phase generator is hardened by the stock OpenROAD flow on the kit's hd cells
 outside 1.7-1.9 V; the kit has no 125 C view of these cells, so 100-125 C is not timed (setup
 slack at the slow view 0.65 ns of 6.25 ns).
 
-Settling with C_U against without (settle against settle_cu0, same run): C_U costs 6.6 ns at
+Settling with C_U against without (settle against settle_cu0, same run): C_U costs 6.8 ns at
 tt; the boosters' recovery after slewing, not the doublet, sets it (`signoff/pending`,
 review_b4_cu, and `docs/failures.md`, entry 33).
 
@@ -119,8 +128,8 @@ review_b4_cu, and `docs/failures.md`, entry 33).
 The settle bench's record at tt of the sign-off run (`make datasheet`: `python3
 python/plot_settle.py build/signoff/th/spec/settle/tt/settle.dat docs/settle_tt.png ...`, with
 matplotlib from `requirements-plot.txt`): the outputs sit shorted at 0 V in each track, the
-sign of the held step alternates through the 20 warm-up frames, and the measured hold settles
-to 0.01 % in 34.0 ns.
+sign of the held step alternates through the 8 warm-up frames, and the measured hold settles
+to 0.01 % in 35.4 ns.
 
 ![G(s) against ngspice at tt](docs/gs_tt.png)
 
@@ -136,18 +145,22 @@ The drawn ota_core (`make layout`: layout/ota_core.py with gdstk, sizes read fro
 placement from layout/ota_core_place.toml; drawn by `python3 layout/plot_ota_core.py`).
 
 Hold noise by contributor at ff_hot, 125 C (`signoff sim signoff/th.toml noise --corner ff_hot
---schematic`):
-P_hold 1.76e-8 V2 beside the sampled 1.33e-8 V2 (2 kT/Cs (1 + Cp/Cs), Cp 214 fF), snr 67.64
-dB. Of P_hold: main pair 8.20e-9 (46 %), main loads and cascodes 3.30e-9 (19 %), boost_p 2.59e-9
-(15 %), boost_n 2.29e-9 (13 %), switches 1.24e-9 (7 %, nearly all the two flip switches),
-cmfb_sc, bias and the main tail under 1e-14; flicker 2.0e-9 of the total. With C_U left out
-(`noise_cu0`, same corner) P_hold is 1.42e-8 V2: C_U's term is 0.34e-8 V2.
+--schematic`, in `make datasheet` of the same CI run): P_hold 1.70e-8 V2 beside the sampled
+1.33e-8 V2 (2 kT/Cs (1 + Cp/Cs), Cp 214 fF), snr 67.73 dB. Of P_hold: main pair 7.94e-9 (47 %),
+main loads and cascodes 3.18e-9 (19 %), boost_p 2.45e-9 (14 %), boost_n 2.18e-9 (13 %), switches
+1.20e-9 (7 %, nearly all the two flip switches), cmfb_sc 7.6e-11 (0.4 %, its error amplifier),
+bias and the main tail under 1e-14; flicker 1.96e-9 of the total. On the extracted core at ff_hot
+the CM amplifier's share was read against 9cab351's passive CMFB (`signoff sim signoff/th.toml
+noise --corner ff_hot`, both): P_hold 1.6556e-8 against 1.7144e-8 V2, snr 67.76 against 67.67
+dB (Cp's 400 fF a side load the outputs more). With C_U left out the snr_cu0 row gives 68.22 dB
+at ff_hot (CI's run), against snr 67.76 dB.
 
 ## Commands
 
 Set up and run the sign-off (installs what it uses, runs the tests, draws and extracts
 ota_core, runs both sign-offs at every corner, writes the datasheet, and prints the pending
-list; 56 to 68 minutes on 8 cores):
+list; 17.7 minutes on 8 cores, 105.9 core-minutes of simulation, in CI's run of 54c0f4c; it
+prints each stage's time and the sign-off's core-minutes):
 
     bash .ci/run
 
@@ -160,7 +173,10 @@ While designing: one bench at one corner, `signoff sim signoff/th.toml BENCH --c
 (`--schematic` for the schematic ota_core; `make BENCH CORNER=tt`); the drawn core, `make
 layout` and `make extract`; G(s) from an operating point beside both benches' doublets, `make
 gs CORNER=tt`; the gm/ID tables, `make tables`; the datasheet and its plots from the last
-sign-off run, `make datasheet`.
+sign-off run, `make datasheet`; the longer runs behind the benches' warm-up and record length
+(the warm-up at every corner and over 30 samples, the sfdr record against 64 holds at a 0.097 ns
+step), `make sweeps`, which writes [docs/sweeps.md](docs/sweeps.md) (about 40 core-minutes;
+not part of CI).
 
 ## Sign-off
 
@@ -184,5 +200,5 @@ is listed in `signoff/pending`, with its figure and reason; it is not a sign-off
 | `tables/` | gm/ID tables (generated by `python/gmid.py`) and threshold tables (by `python/opcheck.py vth-tables`); each file's first line names its command |
 | `tests/` | pytest known-answer tests; `tests/cases/` their synthetic inputs and generators, `tests/fixtures/` the reference paper's worked example, `tests/faults/` the planted faults (patches) |
 | `layout/` | the drawn ota_core: `ota_core.py` (gdstk) and its placement table, `merge_fingers.py` (the extraction's fingers as m copies, for simulation), the layout plot |
-| `signoff/` | the sign-off configurations `th.toml` and `ota_core.toml`, the locked limits, the pending list |
-| `docs/` | `datasheet.md` (generated by `python/datasheet.py`), `failures.md` (design failures met), `review.md` (design-review findings, the second review's cases, and their runs), plots |
+| `signoff/` | the sign-off configurations `th.toml` and `ota_core.toml`, the locked limits, the pending list; `sweeps.toml`, the longer runs of `make sweeps` |
+| `docs/` | `datasheet.md` (generated by `python/datasheet.py`), `design_notes.md` (block notes, copied into the datasheet), `sweeps.md` (generated by `python/sweeps_md.py`, `make sweeps`), `failures.md` (design failures met), `review.md` (design-review findings, the second review's cases, and their runs), plots |

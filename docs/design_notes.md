@@ -98,6 +98,35 @@ Outputs:
 - vref_n: xn level for boost_n: tail level + Vds1 (0.32 V at tt).
 - vref_p: xp level for boost_p: VDD - (Vdsat of the loads + margin), 1.58 V at tt.
 
+## cmfb_sc
+
+The CM loop of ota_main (ip/cmfb_sc.sp), on the tail's CMFB half (vcmfb).
+
+- Proportional path: Cp, 400 fF a side, from each output to vcmfb, always joined; it sets the
+  loop's crossover (25-39 MHz in the hold, 25-41 MHz in the track; cm_loop and cm_loop_track
+  benches in CI's sign-off run).
+- Integral path: a CM error amplifier (NMOS pair on s and sr, PMOS mirror, 6.8 uA tail on
+  vb_n) drives vcmfb. In the track s is joined to the outputs and Cc (200 fF a side) holds
+  (output CM at the amplifier's balance) - vcm; in the hold Cc's plates move onto the outputs,
+  so s = output CM + that charge, and the loop brings s back to the balance and the output CM to
+  vcm. The amplifier's offset, the tail replicas' mismatch and the loop's finite gain are sampled
+  out each frame: the mismatch run holds the output CM within -0.27 to +0.61 mV over 30 samples
+  (cm_mismatch, CI's sign-off run), against -9.7 to +8.9 mV with the passive SC CMFB before it.
+- Sampling: bottom-plate, the Cc plates leave vcm on p1e and s leaves the outputs 6.25 ns later
+  on p1, so the charge of s's gates lands on a floating plate; sr, the amplifier's other input,
+  has the same capacitor to a twin plate and the same gates on the same phases, all to vcm.
+- Margins: 77-82 deg in the hold, 65-77 deg in the track (rows cm_pm, cm_pm_track). In the
+  track the loop broken at vcmfb holds right-half-plane poles below 1 MHz (the OTA's output CM
+  with its inputs on vcmi): its phase is read at the crossover alone (python/boost_post.py).
+- Convergence: the output CM at the end of a hold moves 6-10 times less from frame to frame;
+  the first hold that moves under 10 uV against the hold of the same sign before it is hold 4-6
+  over the corners and at most 5 over 30 samples at tt (the Sweeps record, warm-up). The
+  transient benches take 8 warm-up frames.
+- Open: the output CM is +1.42 (ss_cold) and +1.49 mV (ss_hot) off vcm in the hold (tt +0.22
+  mV): at those corners the track's CM is still moving about 0.1 mV/ns when s is sampled
+  (signoff/pending, th:spec:cm).
+- Noise: 7.6e-11 V2 of the hold's 1.70e-8 V2 at ff_hot (schematic noise bench).
+
 ## sw_boot
 
 Bootstrapped NMOS switch, sky130 1.8 V devices (ip/sw_boot.sp). On high the switch is closed,
