@@ -28,8 +28,8 @@ xrin_pn xin_p vss vcmi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1
 xrin_pp xin_p vdd vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrin_nn xin_n vss vcmi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrin_np xin_n vdd vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* cmfb_sc in the hold: p1e = 0, p1eb = 1, p2 = 1, p2b = 0, rst = 0
-xcmfb vdd vss outp outn vcm vb_n vcmfb vss vss vdd vdd vss vss cmfb_sc
+* cmfb_sc in the hold: p1 = p1e = 0, p1b = p1eb = 1, p2 = 1, p2b = 0, rst = 0, rstb = 1
+xcmfb vdd vss outp outn vcm vb_n vcmfb vss vdd vss vdd vdd vss vss vdd cmfb_sc
 lcm_s xcmfb.s xcmfb.sr 1G
 lcm_sr xcmfb.sr vcm 1G
 .ends th_hold_dc
@@ -84,8 +84,8 @@ xrin_pn xin_p vss vcmi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1
 xrin_pp xin_p vdd vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrin_nn xin_n vss vcmi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrin_np xin_n vdd vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* cmfb_sc in the track: p1 = p1e = 1, p1eb = 0, p2 = 0, p2b = 1, rst = 0
-xcmfb vdd vss outp outn vcm vb_n vcmfb vdd vdd vss vss vdd vss cmfb_sc
+* cmfb_sc in the track: p1 = p1e = 1, p1b = p1eb = 0, p2 = 0, p2b = 1, rst = 0, rstb = 1
+xcmfb vdd vss outp outn vcm vb_n vcmfb vdd vss vdd vss vss vdd vss vdd cmfb_sc
 .ends th_track_dc
 
 * th_track_env: th_hold_env's bias, loads and DC-only CM servo around th_track_dc (inputs at

@@ -8,7 +8,7 @@
 .include ../ip/th_core.sp
 vsup vdd 0 {vdd}
 vp2 p2 0 pwl(0 0 20n 0 20.2n {vdd})
-xph vdd 0 0 0 p2 0 p1d p1ed p1eb p2d p2b rstd rstb th_phase
+xph vdd 0 0 0 p2 0 p1d p1b p1ed p1eb p2d p2b rstd rstb th_phase
 * th_flip: outp, outn on the 0.91 V side, the Cs bottom plates on the measured 0.9 V sources
 xfl vdd 0 sa sa2 sb sb2 p2d th_flip
 * the rest of p2d's load in th_core: cmfb_sc's p2 gates are not here; the estimated wire of p2d

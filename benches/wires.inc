@@ -45,7 +45,7 @@ cw_bpln   xdut.xsh.bpl_n      0 {60 * cw}
 cw_vcmi   xdut.xsh.vcmi       0 {150 * cw}
 cw_vbcm   xdut.xsh.vb_cmref   0 {100 * cw}
 cw_p1d    xdut.xsh.p1d        0 {200 * cw}
-cw_p1b    xdut.xsh.xph.p1b    0 {10 * cw}
+cw_p1b    xdut.xsh.p1b        0 {100 * cw}
 cw_p1ed   xdut.xsh.p1ed       0 {150 * cw}
 cw_p1eb   xdut.xsh.p1eb       0 {100 * cw}
 cw_p2d    xdut.xsh.p2d        0 {150 * cw}
@@ -53,17 +53,15 @@ cw_p2b    xdut.xsh.p2b        0 {100 * cw}
 cw_rstd   xdut.xsh.rstd       0 {200 * cw}
 cw_rstb   xdut.xsh.rstb       0 {200 * cw}
 * ---- cmfb_sc: the sensing node s and its twin sr, Cc's switched plates and sr's twin plates,
-* the amplifier's nodes, the local inverses of rst and p1
+* the amplifier's nodes
 cw_cs     xdut.xsh.xcmfb.s    0 {20 * cw}
 cw_csr    xdut.xsh.xcmfb.sr   0 {20 * cw}
 cw_cap    xdut.xsh.xcmfb.ap   0 {20 * cw}
 cw_can    xdut.xsh.xcmfb.an   0 {20 * cw}
 cw_cda    xdut.xsh.xcmfb.da   0 {10 * cw}
 cw_cta    xdut.xsh.xcmfb.ta   0 {10 * cw}
-cw_crst   xdut.xsh.xcmfb.rstb 0 {30 * cw}
 cw_carp   xdut.xsh.xcmfb.arp  0 {20 * cw}
 cw_carn   xdut.xsh.xcmfb.arn  0 {20 * cw}
-cw_cp1b   xdut.xsh.xcmfb.p1b  0 {30 * cw}
 * ---- bias: the mirror's inner nodes (DC, short local wires)
 cw_br1    xdut.xsh.xbias.r1   0 {10 * cw}
 cw_bra    xdut.xsh.xbias.ra   0 {10 * cw}

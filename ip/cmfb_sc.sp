@@ -1,5 +1,6 @@
 * cmfb_sc: common-mode loop of the main OTA
-* Ports: vdd vss outp outn vcm vb_n vcmfb p1 p1e p1eb p2 p2b rst
+* Ports: vdd vss outp outn vcm vb_n vcmfb p1 p1b p1e p1eb p2 p2b rst rstb (each phase with its
+* complement, from th_core's phase drivers)
 * Proportional path Cp (outputs to vcmfb); integral path through a CM error amplifier whose
 * input s is sampled in track and driven by Cc in the hold (the design notes by block, cmfb_sc)
 
@@ -10,13 +11,7 @@ xn a en b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35 nf=1 ad={0.29*wn} as={0.
 xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends cmfb_sc_tg
 
-.subckt cmfb_sc vdd vss outp outn vcm vb_n vcmfb p1 p1e p1eb p2 p2b rst
-* local inverses of rst and p1 (min inverters: each drives four small TG gates)
-xirn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xirp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xi1n p1b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xi1p p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
+.subckt cmfb_sc vdd vss outp outn vcm vb_n vcmfb p1 p1b p1e p1eb p2 p2b rst rstb
 * proportional path: Cp 400 fF a side (13.99 um square) from each output to the tail's CMFB
 * gate, always joined: gain 2 Cp/(2 Cp + 0.14 pF) = 0.85; sets the loop's crossover (25-39
 * MHz in the hold, cm_loop bench) and, with the amplifier's gm, the PI zero. At 200 fF (0.75)

@@ -19,7 +19,7 @@ xmn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends th_inv
 
-.subckt th_phase vdd vss p1 p1e p2 rst p1d p1ed p1eb p2d p2b rstd rstb
+.subckt th_phase vdd vss p1 p1e p2 rst p1d p1b p1ed p1eb p2d p2b rstd rstb
 * two inverters a phase: the buffered phase and its complement one gate apart (about 30 ps)
 xi1a vdd vss p1 p1b th_inv
 xi1b vdd vss p1b p1d th_inv
@@ -74,13 +74,14 @@ xf_n vdd vss outn bpl_n p2 sw_boot w=3 cb=150f
 * variant of the settle_cu0 bench is th_shell + ota_core_cu0 (benches/th_core_cu0.inc).
 .subckt th_shell vdd vss inp inn outp outn vcm iref p1 p1e p2 rst xin_p xin_n vcmfb vref_n vref_p
 + vb_tail vb_p vb_n vb_pc vb_nc
-xph vdd vss p1 p1e p2 rst p1d p1ed p1eb p2d p2b rstd rstb th_phase
+xph vdd vss p1 p1e p2 rst p1d p1b p1ed p1eb p2d p2b rstd rstb th_phase
 xsw vdd vss inp inn outp outn xin_p xin_n bpl_p bpl_n vcmi p1d p1ed rstd rstb th_sw
 xfl vdd vss outp outn bpl_p bpl_n p2d th_flip
 * vb_cmref is a test point here (the DC benches' CM servos start from it); cmfb_sc's error
-* amplifier takes its tail bias from vb_n and its phases p1d, p1ed/p1eb, p2d/p2b, rstd
+* amplifier takes its tail bias from vb_n and its phases in pairs from th_phase: p1d/p1b,
+* p1ed/p1eb, p2d/p2b, rstd/rstb
 xbias vdd vss iref vcmi vref_n vref_p vb_tail vb_p vb_n vb_pc vb_nc vb_cmref bias
-xcmfb vdd vss outp outn vcm vb_n vcmfb p1d p1ed p1eb p2d p2b rstd cmfb_sc
+xcmfb vdd vss outp outn vcm vb_n vcmfb p1d p1b p1ed p1eb p2d p2b rstd rstb cmfb_sc
 .ends th_shell
 
 .subckt th_core vdd vss inp inn outp outn vcm iref p1 p1e p2 rst

@@ -311,14 +311,15 @@ def cm_pm_at(f, t, fc):
 
 
 def post_cm(folder, phase=""):
-    """The CM loop broken at vcmfb, in the hold (benches/cm_loop.sp: cm_pm_deg, cm_fc_mhz,
-    cm_t0_db) or in the track (benches/cm_loop_track.sp, phase "_track": cm_pm_track_deg ...)."""
+    """The CM loop broken at vcmfb (benches/cm_loop.inc: cm_op.dat, cm_tian.dat), in the hold
+    (benches/cm_loop.sp: cm_pm_deg, cm_fc_mhz, cm_t0_db) or in the track
+    (benches/cm_loop_track.sp, phase "_track": cm_pm_track_deg ...)."""
     deck = run_deck(folder, os.path.join(opcheck.ROOT, "benches", f"cm_loop{phase}.sp"))
-    volts, margins = op_state(deck, os.path.join(folder, f"cm_loop{phase}_op.dat"))
+    volts, margins = op_state(deck, os.path.join(folder, "cm_op.dat"))
     for g, m in margins.items():
         print(f"margin_{g}_mv = {m:.2f}")
     reasons = cm_void(volts, [])
-    r = read_complex(os.path.join(folder, f"cm_loop{phase}.dat"), ["vx1", "ix1", "vx2", "ix2"])
+    r = read_complex(os.path.join(folder, "cm_tian.dat"), ["vx1", "ix1", "vx2", "ix2"])
     t = tian(r["vx1"], r["ix1"], r["vx2"], r["ix2"])
     fc, n_c = crossing(r["f"], t)
     pm, ph_c = cm_pm_at(r["f"], t, fc)

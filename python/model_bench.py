@@ -335,8 +335,24 @@ STEPS = (("800mv", "0.4"), ("050mv", "0.025"))
 TONES = (("nyq", 2039), ("low", 101))     # cycles of 4096 (coprime): 2.489 MHz, 123.3 kHz
 N_TONE = 4096
 NW_TONE = 4
-NW_SETTLE = 8          # the settle bench's warm-up frames (benches/settle.sp)
-HOLD_SETTLE_NS = 200   # and its measured hold (its tran stop)
+FIRST_P2_NS = 312.5    # the first p2 edge of benches/settle_src.inc; a frame is 200 ns
+
+
+def settle_timing(path=os.path.join(BENCHES, "settle.sp")):
+    """(warm-up frames, measured hold in ns) of the settle deck, read from its .param nw and
+    its tran stop, so the model runs the transistors' timing: the measured p2 rises at
+    312.5 ns + 200 nw and the record ends at the tran stop."""
+    if not os.path.isfile(path):
+        raise BenchError(f"deck {path} not found")
+    text = open(path).read()
+    nw = re.search(r"^\.param\s+nw\s*=\s*(\d+)\s*$", text, re.M)
+    stop = re.search(r"^tran\s+\S+\s+([0-9.]+)n\b", text, re.M)
+    if not nw or not stop:
+        raise BenchError(f"{path}: no '.param nw=' or no 'tran STEP STOPn' line")
+    hold = float(stop.group(1)) - (FIRST_P2_NS + 200.0 * int(nw.group(1)))
+    if hold < 87.5:
+        raise BenchError(f"{path}: a measured hold of {hold} ns, under the product's 87.5")
+    return int(nw.group(1)), hold
 
 
 def main():
@@ -354,13 +370,14 @@ def main():
             print(f"{k_} = {v_:.6g}")
         # the transistor settles, then the model with the same stimulus (its noise off: the
         # transient has none)
+        nw_settle, hold_settle = settle_timing()
         for tag, amp in STEPS:
             folder = os.path.join(base, f"settle_{tag}")
             compose("settle.sp", folder, header, netlist, {"amp": amp})
             ngspice(folder)
             mo = os.path.join(mdir, f"model_{tag}.dat")
-            run_model(mdir, svh, ["+mode=settle", f"+amp={amp}", f"+nw={NW_SETTLE}",
-                                   f"+hold={HOLD_SETTLE_NS}", "+noise=0", "+dt_ns=0.1"], mo)
+            run_model(mdir, svh, ["+mode=settle", f"+amp={amp}", f"+nw={nw_settle}",
+                                   f"+hold={hold_settle:g}", "+noise=0", "+dt_ns=0.1"], mo)
             r = model_post.compare(os.path.join(folder, "settle.dat"), mo)
             sfx = "" if tag == "800mv" else f"_{tag}"
             print(f"settle_tr{sfx}_ns = {r['settle_tr_ns']:.3f}")

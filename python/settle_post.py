@@ -110,15 +110,22 @@ def value_at(rec, tq, key="vod"):
     return float(np.interp(tq, rec["time"], rec[key]))
 
 
+def hold_drifts(rec, hl):
+    """For each hold from the third: the change of the held value and of the output CM at the
+    hold's end (0.2 ns before p2 falls) against the hold of the same sign before it (V)."""
+    ends = [value_at(rec, e - 0.2e-9) for (_, e) in hl]
+    cms = [value_at(rec, e - 0.2e-9, "voc") for (_, e) in hl]
+    return ([abs(ends[k] - ends[k - 2]) for k in range(2, len(hl))],
+            [abs(cms[k] - cms[k - 2]) for k in range(2, len(hl))])
+
+
 def warmup_ok(rec, hl, k):
     """Warm-up before hold k (design review L2, R2): (reason or None, drift of the held value,
     drift of the output CM), each the larger change between the last two holds of each sign."""
     if k < 4:
         return f"only {k} warm-up holds before the measured one (need 4)", None, None
-    ends = [value_at(rec, e - 0.2e-9) for (_, e) in hl[:k]]
-    cms = [value_at(rec, e - 0.2e-9, "voc") for (_, e) in hl[:k]]
-    drift = max(abs(ends[-1] - ends[-3]), abs(ends[-2] - ends[-4]))
-    dcm = max(abs(cms[-1] - cms[-3]), abs(cms[-2] - cms[-4]))
+    dv, dc = hold_drifts(rec, hl[:k])
+    drift, dcm = max(dv[-1], dv[-2]), max(dc[-1], dc[-2])
     if drift > DRIFT_LIMIT:
         return (f"held value still moving: {drift * 1e6:.1f} uV between the last holds of the "
                 f"same sign (limit 10 uV)"), drift, dcm
@@ -222,12 +229,9 @@ def warmup_figures(path):
     rec, hl, _ = measured(path)
     if len(hl) < 5:
         raise SettlingError(f"{path}: {len(hl)} holds, at least 5 needed")
-    ends = [value_at(rec, e - 0.2e-9) for (_, e) in hl]
-    cms = [value_at(rec, e - 0.2e-9, "voc") for (_, e) in hl]
     quiet = None
     # the record's last hold is the measured one, longer than a warm-up hold: not compared
-    for k in range(2, len(hl) - 1):
-        dv, dc = abs(ends[k] - ends[k - 2]), abs(cms[k] - cms[k - 2])
+    for k, dv, dc in zip(range(2, len(hl) - 1), *hold_drifts(rec, hl[:-1])):
         print(f"dvod_uv_{k} = {dv * 1e6:.2f}")
         print(f"dcm_uv_{k} = {dc * 1e6:.2f}")
         if dv > DRIFT_LIMIT or dc > DRIFT_LIMIT:

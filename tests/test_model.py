@@ -213,3 +213,17 @@ def test_model_linear_step_closed_form(tmp_path):
         got = np.interp(start + x, t, vod)
         assert got == pytest.approx(want, abs=2e-9)
     assert np.interp(start + 0.3e-9, t, vod) == 0.0
+
+
+def test_settle_timing_read_from_the_settle_deck(tmp_path):
+    # the model runs the transistors' warm-up and measured hold, read from the settle deck
+    deck = tmp_path / "settle.sp"
+    deck.write_text("* t\n.param amp=0.4\n.param nw=6\n.control\ntran 0.1n 1712.5n 0 0.247n\n.endc\n")
+    assert mb.settle_timing(str(deck)) == (6, pytest.approx(200.0))
+    deck.write_text("* t\n.param nw=6\n.control\ntran 0.1n 1412.5n 0 0.247n\n.endc\n")
+    with pytest.raises(mb.BenchError):
+        mb.settle_timing(str(deck))             # a 0 ns hold
+    deck.write_text("* t\n.control\ntran 0.1n 1712.5n\n.endc\n")
+    with pytest.raises(mb.BenchError):
+        mb.settle_timing(str(deck))             # no nw
+    assert mb.settle_timing()[0] >= 4           # the project's deck reads
