@@ -9,7 +9,7 @@
 * record (the deck's tran stop: 200 ns for settle, steps, settle_cu0; 100 ns for offset; 500 ns
 * for the 2N record of settle_2n); its input sign is +. nw = 8: the measured p2 rises at
 * 1912.5 ns. Eight frames: cmfb_sc resamples the output CM in every track, and the CM at the end
-* of a hold moves 6-10 times less from frame to frame (22.7, 3.9, 0.6 uV against the hold of the
+* of a hold moves 6-10 times less from frame to frame (22.7, 4.0, 0.45 uV against the hold of the
 * same sign before, holds 5-7 at ss_hot; make warmup, the Sweeps record); the warm-up test
 * (python/settle_post.py) reads holds 4-7.
 * Edges are 200 ps. {amp} is the input amplitude a side (0.4 V: a 0.8 V differential step).

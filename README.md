@@ -29,8 +29,8 @@ pipeline MDAC that follows.
 ## Results
 
 Figures of CI's sign-off run (`bash .ci/run`, that is `signoff run signoff/th.toml -j 8` after
-`make extract`) on a clean clone of 54c0f4c, 2026-12-25: 17.7 minutes on 8 cores with the
-datasheet, 105.9 core-minutes of simulation (on 2 cores its runs take about 53 minutes); every
+`make extract`) on a clean clone of 6f99cc9, 2026-12-25: 17.0 minutes on 8 cores with the
+datasheet, 101.1 core-minutes of simulation (on 2 cores its runs take about 51 minutes); every
 row on the extracted ota_core (Magic's extraction, capacitance, its parallel fingers merged into
 m copies by `layout/merge_fingers.py`), the other cells (cmfb_sc, bias, sw_boot) as schematics
 with the wire loads of `benches/wires.inc`. Corners: tt 1.8 V 27 C; ss_cold 1.7 V -40 C; ss_hot
@@ -42,38 +42,38 @@ datasheet` writes it from a sign-off run.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| settle, 0.01 % of a 0.8 V step (<= 80 ns) | 35.40 | 35.45 | 36.28 | 30.78 | 38.75 | met |
-| settle_mismatch, 30 samples at tt (<= 80 ns) | 32.85-38.77 | | | | | met (30 of 30) |
+| settle, 0.01 % of a 0.8 V step (<= 80 ns) | 35.41 | 35.46 | 36.29 | 30.80 | 38.77 | met |
+| settle_mismatch, 30 samples at tt (<= 80 ns) | 33.08-37.87 | | | | | met (30 of 30) |
 | gain (>= 80 dB) | 107.2 | 109.9 | 103.4 | 108.8 | 82.9 | met |
 | pm_main (>= 60 deg) | 86.6 | 87.4 | 86.9 | 86.3 | 85.9 | met |
 | pm_boost_n (>= 70 deg) | 73.7 | 73.1 | 73.8 | 73.2 | 74.7 | met |
 | pm_boost_p (>= 70 deg) | 73.2 | 74.2 | 74.6 | 71.9 | 77.0 | met |
-| sfdr, 1.2 Vpp at 15/32 fs, 32 holds (>= 70 dB) | 106.7 | 104.4 | 106.1 | 106.4 | 106.3 | met |
+| sfdr, 1.2 Vpp at 15/32 fs, 32 holds (>= 70 dB) | 105.9 | 104.6 | 106.5 | 105.5 | 105.2 | met |
 | snr at 125 C, estimate (>= 67 dB) | 67.88 | 68.03 | 68.03 | 67.76 | 67.76 | met |
 | power at tt (<= 2.5 mW) | 1.99 | | | | | met |
-| model_settle, model against transistors, 0.8 V step (<= 10 %) | 0.37 | | | | | met |
-| stretch: sfdr (>= 78 dB at tt) | 106.7 | | | | | met |
-| stretch: settle (<= 50 ns at tt) | 35.40 | | | | | met |
-| reported: settle_cu0 (ns), C_U = 0, schematic ota_core | 28.60 | 28.85 | 37.20 | 23.68 | 26.14 | reported |
-| reported: offset sigma, 30 samples (mV) | 1.78 | | | | | reported |
+| model_settle, model against transistors, 0.8 V step (<= 10 %) | 0.33 | | | | | met |
+| stretch: sfdr (>= 78 dB at tt) | 105.9 | | | | | met |
+| stretch: settle (<= 50 ns at tt) | 35.41 | | | | | met |
+| reported: settle_cu0 (ns), C_U = 0, schematic ota_core | 28.61 | 28.85 | 37.19 | 23.68 | 26.15 | reported |
+| reported: offset sigma, 30 samples (mV) | 1.53 | | | | | reported |
 | reported: area of the drawn ota_core | 17173 um2 (175.68 x 97.75 um) | | | | | reported |
 | own: doublet_ratio_n, f_zd/f_u (1.4-3) | 1.77 | 1.90 | 1.81 | 1.79 | 1.57 | met |
 | own: doublet_ratio_p, f_zd/f_u (1.4-3) | 1.87 | 1.72 | 1.68 | 2.16 | 1.74 | met |
-| own: cm, output CM error, final-value window (+/-1 mV) | 0.22 | 1.42 | 1.49 | 0.24 | 0.22 | pending |
-| own: cm_hold, output CM error 87.5 ns after p2 (+/-1 mV) | 0.22 | 1.44 | 1.47 | 0.25 | 0.23 | pending |
-| own: cm_mismatch, 30 samples (+/-1 mV) | -0.27 to 0.61 | | | | | met (30 of 30) |
+| own: cm, output CM error, final-value window (+/-1 mV) | 0.19 | 1.35 | 1.41 | 0.22 | 0.21 | pending |
+| own: cm_hold, output CM error 87.5 ns after p2 (+/-1 mV) | 0.19 | 1.37 | 1.39 | 0.22 | 0.23 | pending |
+| own: cm_mismatch, 30 samples (+/-1 mV) | -0.12 to 0.60 | | | | | met (30 of 30) |
 | own: cm_pm / cm_pm_track, CM loop in the hold / track (>= 60 deg) | 79.2 / 69.1 | 81.8 / 76.8 | 79.3 / 72.9 | 79.4 / 65.1 | 77.3 / 65.1 | met |
 | own: margin_main / margin_bn / margin_bp (>= 40 mV) | 68 / 62 / 82 | 62 / 41 / 62 | 71 / 67 / 81 | 55 / 55 / 74 | 70 / 45 / -89 | boost_p at ff_hot pending |
-| own: recovery_800mv, booster recovery / slewing (<= 1) | 3.76 | 3.52 | 2.36 | 4.08 | 3.03 | pending |
+| own: recovery_800mv, booster recovery / slewing (<= 1) | 3.75 | 3.53 | 2.35 | 4.07 | 3.01 | pending |
 | own: sw_stress, sw_boot (<= 1.95 V) | 2.23 | 2.23 | 2.20 | 2.29 | 2.27 | pending |
 | own: step_50mv / 200mv / 600mv (<= 80 ns) | 17.9 / 22.2 / 27.9 | 17.6 / 21.7 / 28.2 | 23.2 / 28.5 / 29.1 | 14.3 / 17.8 / 24.9 | 19.5 / 24.0 / 30.2 | met |
-| own: settle_2n (16 frames, 500 ns hold, 0.097 ns step) and its agreement with settle (<= 0.5 ns) | 35.41, 0.013 | 35.48, 0.033 | | | | met |
-| own: sfdr_2n_agree, 32 holds after 8 against after 16 frames (<= 0.5 dB) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met |
+| own: settle_2n (16 frames, 500 ns hold, 0.097 ns step) and its agreement with settle (<= 0.5 ns) | 35.43, 0.014 | 35.49, 0.033 | | | | met |
+| own: sfdr_2n_agree, 32 holds after 8 against after 16 frames (<= 0.5 dB) | 0.00 | 0.00 | 0.00 | 0.01 | 0.00 | met |
 | own: ron_sampling / ron_flip (<= 400 / 3000 ohm) | 118 / 319 | 116 / 317 | 182 / 516 | 63 / 212 | 159 / 428 | met |
 | own: snr_cu0 at 125 C (reported) | 68.37 | 68.51 | 68.51 | 68.22 | 68.22 | reported |
 | own: logic_failures (= 0, once) | 0 | | | | | met |
-| own: model_settle_050mv, 50 mV step (<= 10 %) | 4.00 | | | | | met |
-| own: model_gap_800mv / model_gap_050mv, waveform gap over the linear tail in 80 uV units (<= 25 / 1.5625) | 18.93 / 1.13 | | | | | met |
+| own: model_settle_050mv, 50 mV step (<= 10 %) | 4.05 | | | | | met |
+| own: model_gap_800mv / model_gap_050mv, waveform gap over the linear tail in 80 uV units (<= 25 / 1.5625) | 19.00 / 1.10 | | | | | met |
 | reported: the model's long records, 4096 samples: sfdr / snr near Nyquist; at 123 kHz (dB) | 93.2 / 69.12; 93.0 / 69.07 | | | | | reported |
 | own: th_clkgen hardened, setup / hold slack at the flow's slow and fast corners (>= 0 ns, once) | slow 0.649 / 0.652, fast 1.790 / 0.164 | | | | | met |
 | own: th_clkgen DRC violations, STA issues (= 0); gate-level failures, synthesised / final (= 0); cells | 0, 0; 0 / 0; 42 | | | | | met |
@@ -90,15 +90,15 @@ against the sign-off run):
 
 | figure at tt | schematic | extracted |
 |---|---|---|
-| settle (ns) | 33.28 | 35.40 |
+| settle (ns) | 33.30 | 35.41 |
 | gain (dB) | 107.18 | 107.16 |
 | f_u, ac bench (MHz) | 86.6 | 83.5 |
 | pm_main (deg) | 87.0 | 86.6 |
 | pm_boost_n / pm_boost_p (deg) | 73.6 / 74.1 | 73.7 / 73.2 |
 | doublet_ratio_n / doublet_ratio_p | 1.92 / 1.88 | 1.77 / 1.87 |
 | snr at 125 C (dB) | 67.86 | 67.88 |
-| recovery_800mv | 3.17 | 3.76 |
-| cm (mV) | 0.23 | 0.22 |
+| recovery_800mv | 3.19 | 3.75 |
+| cm (mV) | 0.20 | 0.19 |
 | cm_pm (deg) | 80.2 | 79.2 |
 
 settle_cu0 has no drawn variant: it is the schematic figure in both columns' comparisons.
@@ -108,7 +108,7 @@ the block decks: the loop bench's T(s) fitted and its closed-loop modes (the roo
 with boost_n's doublet), the ac bench's gain at VCM and at +/-0.3 V, an open-loop run of
 ota_core for the slew rate (60.9 V/us) and, from the same run's release, the boosters' recovery,
 a flip-switch deck for the switch's turn-on, and the noise bench. It settles the 0.8 V step in
-35.53 ns against the transistors' 35.40 ns, the 50 mV step in 17.21 against 17.92 ns. Its long
+35.53 ns against the transistors' 35.41 ns, the 50 mV step in 17.21 against 17.93 ns. Its long
 records' SNR (69.12 and 69.07 dB) agrees with the noise bench's estimate at tt (69.14 dB), which
 checks the model's noise code, not the circuit; its SFDR is noise-limited (its one static
 nonlinearity is the gain's fall at +/-0.3 V). The gap rows' window and limits were set after the
@@ -129,7 +129,7 @@ The settle bench's record at tt of the sign-off run (`make datasheet`: `python3
 python/plot_settle.py build/signoff/th/spec/settle/tt/settle.dat docs/settle_tt.png ...`, with
 matplotlib from `requirements-plot.txt`): the outputs sit shorted at 0 V in each track, the
 sign of the held step alternates through the 8 warm-up frames, and the measured hold settles
-to 0.01 % in 35.4 ns.
+to 0.01 % in 35.41 ns.
 
 ![G(s) against ngspice at tt](docs/gs_tt.png)
 
@@ -159,7 +159,7 @@ at ff_hot (CI's run), against snr 67.76 dB.
 
 Set up and run the sign-off (installs what it uses, runs the tests, draws and extracts
 ota_core, runs both sign-offs at every corner, writes the datasheet, and prints the pending
-list; 17.7 minutes on 8 cores, 105.9 core-minutes of simulation, in CI's run of 54c0f4c; it
+list; 17.0 minutes on 8 cores, 101.1 core-minutes of simulation, in CI's run of 6f99cc9; it
 prints each stage's time and the sign-off's core-minutes):
 
     bash .ci/run

@@ -106,11 +106,12 @@ The CM loop of ota_main (ip/cmfb_sc.sp), on the tail's CMFB half (vcmfb).
   loop's crossover (25-39 MHz in the hold, 25-41 MHz in the track; cm_loop and cm_loop_track
   benches in CI's sign-off run).
 - Integral path: a CM error amplifier (NMOS pair on s and sr, PMOS mirror, 6.8 uA tail on
-  vb_n) drives vcmfb. In the track s is joined to the outputs and Cc (200 fF a side) holds
+  vb_n) drives vcmfb. Its phases come in pairs from th_core's phase drivers (p1/p1b, p1e/p1eb,
+  p2/p2b, rst/rstb). In the track s is joined to the outputs and Cc (200 fF a side) holds
   (output CM at the amplifier's balance) - vcm; in the hold Cc's plates move onto the outputs,
   so s = output CM + that charge, and the loop brings s back to the balance and the output CM to
   vcm. The amplifier's offset, the tail replicas' mismatch and the loop's finite gain are sampled
-  out each frame: the mismatch run holds the output CM within -0.27 to +0.61 mV over 30 samples
+  out each frame: the mismatch run holds the output CM within -0.12 to +0.60 mV over 30 samples
   (cm_mismatch, CI's sign-off run), against -9.7 to +8.9 mV with the passive SC CMFB before it.
 - Sampling: bottom-plate, the Cc plates leave vcm on p1e and s leaves the outputs 6.25 ns later
   on p1, so the charge of s's gates lands on a floating plate; sr, the amplifier's other input,
@@ -122,7 +123,7 @@ The CM loop of ota_main (ip/cmfb_sc.sp), on the tail's CMFB half (vcmfb).
   the first hold that moves under 10 uV against the hold of the same sign before it is hold 4-6
   over the corners and at most 5 over 30 samples at tt (the Sweeps record, warm-up). The
   transient benches take 8 warm-up frames.
-- Open: the output CM is +1.42 (ss_cold) and +1.49 mV (ss_hot) off vcm in the hold (tt +0.22
+- Open: the output CM is +1.35 (ss_cold) and +1.41 mV (ss_hot) off vcm in the hold (tt +0.19
   mV): at those corners the track's CM is still moving about 0.1 mV/ns when s is sampled
   (signoff/pending, th:spec:cm).
 - Noise: 7.6e-11 V2 of the hold's 1.70e-8 V2 at ff_hot (schematic noise bench).
